@@ -1,0 +1,32 @@
+taubuck idle: no-load VIN current, the 150 uA load taken off at the first pulse after calibration
+.include spice/taubuck.spice
+.include benches/board.spice
+
+Iload out 0 150u
+
+.options method=gear reltol=1e-4
+.tran 1n 150u
+
+.control
+save v(vin) i(vsense_in) v(xdut.hs_on) v(xdut.xpower.g2) v(en) v(cal_done)
+stop when v(cal_done) > 0.5
+run
+delete all
+stop when v(xdut.hs_on) > 0.5
+resume
+* the first pulse after calibration: the load comes off and the run goes on to its end
+alter iload dc=0
+delete all
+resume
+rusage trantime tranpoints
+let iin = i(vsense_in)
+let vin = v(vin)
+let hs = v(xdut.hs_on)
+let sw2g = v(xdut.xpower.g2)
+let en = v(en)
+let done = v(cal_done)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt iin vin hs sw2g en done
+.endc
+.end

@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had only the
+specification and the plan. They worked concrete cases through it and reported the faults
+they could show. The plan was revised for each one, and no limit of the specification was
+changed. The tables below give each finding with its failing case, its severity, the fix and
+the test or run that covers it. "Exists" means the bench or row is in ``signoff/taubuck.toml``
+and runs in CI now; "later" means it is not built yet and stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - A fixed 100 ns on-time, 30% long at ss_cold and 3.3 V, steps OUT by 12.5 mV a pulse, and
+       four to five pulses fit in a 3 us comparator delay: 50 to 62 mV of ripple against 45 mV.
+     - The on-time follows 1/(VIN - OUT), so the peak current stays at 2 mA +-20% and a step
+       stays under 7 mV. The comparator delay is under 2.5 us.
+     - Row ``ontime_peak`` on the block bench ``ontime`` (exists). Row ``ripple`` at every
+       corner and both VIN ends (exists).
+   * - DR2
+     - high
+     - The trim spanned -6 to +9 mV at LX while the threshold must sit near -1.8 mV (-4 mV at
+       ss_cold and 2.0 V). A +6 mV detector offset saturates the search at code 0 and SW2
+       opens at -180 uA.
+     - The trim spans -11 to +4.5 mV in 0.5 mV steps. A final code of 0 or 31 fails.
+     - Row ``trim_code`` on the startup bench (exists). Rows ``zcd_current`` and
+       ``zcd_current_mismatch`` (exist).
+   * - DR3
+     - high
+     - LX rings at 13 MHz with a Q near 2000 after SW2 opens, for longer than the time
+       between bursts. Time steps stay at ns for the whole run, and SW1's turn-on loss
+       depends on the phase of the ring.
+     - A damping switch ties LX to OUT in phase C, closed after the latch strobe and opened
+       before phase A.
+     - The CPU time of the regulation bench, recorded in the README (exists).
+   * - DR4
+     - high
+     - A calibration pulse at 3.3 V with a long on-time and the 325 ns wait ends 1.2 to
+       1.4 us after its clock edge, so only one pulse fits in two clocks and enable to done
+       takes 62 us against 50 us.
+     - Calibration pulses skip the wait and end within 900 ns of their edge. The latch output
+       is read at the next edge. A pulse that ends on the 3 us timeout casts no vote. A bit
+       ends once three votes agree. A 64-clock watchdog ends the search on the mid code.
+     - Row ``calibration_time`` at every corner (exists). Logic bench cases for a missing
+       ``pulse_done`` and a stopped clock (later).
+   * - DR5
+     - high
+     - Forced pulses of 7.4 to 12.5 mV from the 0.5 V precharge end at 0.68 to 0.78 V, so at
+       40 uA regulation resumes hundreds of microseconds later and the idle bench never
+       returns to VREF.
+     - With 2 mA peaks, 25 pulses add about 110 mV and the search ends near VREF. The idle
+       bench keeps 150 uA until the first comparator-led pulse after calibration.
+     - Row ``idle_current`` (exists). Run lengths in the README (exists).
+   * - DR6
+     - high
+     - From a discharged output at 2.0 V the last bits are decided at 0.25 to 0.3 V, where
+       phase B falls at 2.7 uA/ns instead of 6, and SW2 then opens about 100 uA late.
+     - A switched offset of about -100 mV in the comparator holds the search off until OUT
+       nears VREF. Below it the converter runs on the mid code.
+     - A start from a 0.3 V precharge on transistors (later). The model's start from 0 V
+       with izcd after calibration (later).
+   * - DR7
+     - high
+     - EN falling in phase A leaves SW1 on: the starved delays lose their bias and OUT rings
+       toward 4.6 V.
+     - EN low resets the sequencer at once and forces both gates off. The level shifters hold
+       the switches off while VLOGIC is absent.
+     - A bench dropping EN in phase A, phase B and mid-calibration (later).
+   * - DR8
+     - medium
+     - At ss_cold the reference is about 30% low and 50 nA into about 1 pF of mirror gates
+       settles in 19 us against a 10 us budget.
+     - The detector has its own switched branch and the bias block gives ``bias_ok``, which
+       the logic waits for. The budget is 15 us.
+     - Rows ``bias_startup`` and ``calibration_time`` at ss_cold (exist).
+   * - DR9
+     - high
+     - 37 whole-circuit runs with 9 ms of simulated time took 280 to 420 CPU minutes with the
+       ringing, against a 30-minute aim on 8 cores.
+     - The damping switch, mismatch moved to the short startup bench, bounded run lengths,
+       and the run list sized from measured CPU figures.
+     - CPU minutes per run and per CI in the README (exists).
+
+Second review
+-------------
+
+A second reading of the plan gave four more cases. They were worked by hand, not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Status and cover
+   * - DR10
+     - high
+     - The trim is frozen after start-up. Calibrated on a fresh 3.3 V cell where SW2 is
+       about 8 ohm, the threshold sits near -2.2 mV. At 2.0 V, with SW2 near 15 ohm and a
+       45 ns loop, SW2 then opens at about -125 uA against -90 uA. Every bench calibrates at
+       the VIN where it measures, so no row shows it.
+     - Calibrate again during regulation, voting on comparator-led pulses, so that the trim
+       follows VIN and temperature. This changes the architecture and needs its own review.
+     - Still open. A row that calibrates at 3.3 V and measures izcd at 2.0 V without a new
+       enable is on the pending list.
+   * - DR11
+     - high
+     - Re-enabling with OUT already at 0.6 V: calibration forces up to 25 pulses of 4.8 mV
+       whatever OUT is, so OUT climbs to about 0.70 V, and each further EN cycle adds more.
+     - During calibration a forced pulse is skipped while the comparator reads OUT above
+       VREF, and skipped clocks do not count toward the watchdog.
+     - Fixed in ``cal_ctrl``. A restart row from 0.6 V at 40 uA is on the pending list.
+   * - DR12
+     - high
+     - With OUT at 0 V, a comparator that parks its output at "no pulse wanted" while
+       unbiased, or wakes after ``bias_ok``, makes the logic skip soft start and calibrate from
+       0 V.
+     - The comparator asserts ``cmp_low`` while disabled or unbiased, and the logic waits four
+       clocks after ``bias_ok`` before it reads ``cmp_low``.
+     - Fixed in ``comparator`` and ``cal_ctrl``. A transistor run from 0 V to the end of
+       calibration is on the pending list.
+   * - DR13
+     - high
+     - With EN tied to VLOGIC, EN is never low while the logic has power. No block holds a
+       VLOGIC power-on reset, so ``cal_ctrl`` can wake in its done state with a random trim.
+     - A power-on reset on VLOGIC in a named block, combined with EN, resetting both the
+       sequencer and ``cal_ctrl``.
+     - Not built yet. The block and a run that ramps VLOGIC with EN tied to it are on the
+       pending list.

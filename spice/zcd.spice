@@ -1,0 +1,84 @@
+.subckt zcd vin vlogic gnd ibias lx zcd_en trim4 trim3 trim2 trim1 trim0 zc
+
+* BIAS
+* The reference mirrors are kept small so that the 100 nA diode recovers quickly from the
+* drain kick when the branches are switched on.
+XP0 ibias ibias vin vin sg13_hv_pmos w=1u l=2u ng=1 $ 100 nA diode
+XPM nref ibias vin vin sg13_hv_pmos w=2.5u l=2u ng=1 $ 2.5x, 250 nA
+XNR nref nref nrs gnd sg13_hv_nmos w=1.5u l=1u ng=5 $ 5 trim units
+XSR nrs zcd_en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ enable switch
+XNM pbias nref nms gnd sg13_hv_nmos w=1.5u l=1u ng=5 $ 1x, 250 nA
+XSM nms zcd_en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ enable switch
+XPD pbias pbias vin vin sg13_hv_pmos w=0.3u l=0.6u ng=1 $ 250 nA, strong inversion
+C1 ibias gnd 3f
+C2 nref gnd 5f
+C3 pbias gnd 5f
+
+* COMMON-GATE INPUT PAIR
+XP1 out1 pbias vin vin sg13_hv_pmos w=4.4u l=0.6u ng=2 $ 14.7x of PD
+XP2 vc pbias vin vin sg13_hv_pmos w=5u l=0.6u ng=2 $ 16.7x, sets code 31 near +4.5 mV
+XM1 out1 vb s1 gnd sg13_hv_nmos w=6u l=0.6u ng=2 $ shared drain, low out1 load
+XM2 vb vb s2 gnd sg13_hv_nmos w=6u l=0.6u ng=2 $ matched to M1
+XMX vc vc vb gnd sg13_hv_nmos w=6u l=0.6u ng=2 $ clamp gate, one Vgs above vb
+* The follower holds out1 about 0.1 V under vb below threshold, so out1 swings only about
+* 0.2 V to trip M5. Its leakage at the trip point shifts the threshold by under 1 mV.
+* The drain goes to VIN because a clamp fed from vc collapses vb in the dead time and
+* then gives a false zc pulse as vb recovers.
+XMC vin vc out1 gnd sg13_hv_nmos w=0.3u l=1u ng=1 $ 1/33 of MX W/L, weak clamp
+XS1 s1 zcd_en lx gnd sg13_hv_nmos w=8u l=0.45u ng=2 $ low drop, matched to S2
+XS2 s2 zcd_en gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 $ replica of S1
+C5 out1 gnd 2f
+C6 vb gnd 3f
+C14 vc gnd 2f
+C7 s1 gnd 2f
+C8 lx gnd 10f
+
+* THRESHOLD TRIM
+* A cleared bit steals its binary-weighted current from the reference side, which lowers the
+* threshold, so the bits are inverted first.
+XIP0 tb0 trim0 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1 $ minimum
+XIN0 tb0 trim0 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+XIP1 tb1 trim1 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1 $ minimum
+XIN1 tb1 trim1 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+XIP2 tb2 trim2 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1 $ minimum
+XIN2 tb2 trim2 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+XIP3 tb3 trim3 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1 $ minimum
+XIN3 tb3 trim3 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+XIP4 tb4 trim4 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1 $ minimum
+XIN4 tb4 trim4 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+XT0 vb nref t0 gnd sg13_hv_nmos w=0.3u l=1u ng=1 $ unit, 1/5 of NR
+XT1 vb nref t1 gnd sg13_hv_nmos w=0.6u l=1u ng=2 $ 2 units
+XT2 vb nref t2 gnd sg13_hv_nmos w=1.2u l=1u ng=4 $ 4 units
+XT3 vb nref t3 gnd sg13_hv_nmos w=2.4u l=1u ng=8 $ 8 units
+XT4 vb nref t4 gnd sg13_hv_nmos w=4.8u l=1u ng=16 $ 16 units
+XB0 t0 tb0 tcom gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ bit switch
+XB1 t1 tb1 tcom gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ bit switch
+XB2 t2 tb2 tcom gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ bit switch
+XB3 t3 tb3 tcom gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ bit switch
+XB4 t4 tb4 tcom gnd sg13_hv_nmos w=2u l=0.45u ng=1 $ bit switch
+* The trim mirror gate rises to VIN while disabled, so the sinks also need the enable switch.
+XST tcom zcd_en gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 $ full trim current
+C13 tcom gnd 2f
+
+* GAIN STAGE TO VLOGIC
+XM5 out2 out1 s5 gnd sg13_hv_nmos w=1u l=0.6u ng=1 $ denser than M2, trips above vb
+XS5 s5 zcd_en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ enable switch
+* A resistor load keeps the gain of this stage near 12, so out2 tracks out1 with a few ns lag
+* instead of slewing from a current source.
+XR5 vlogic out2 gnd rhigh w=0.5u l=100u $ 300 kohm, 2 uA at the trip point
+C9 out2 gnd 2f
+
+* OUTPUT LOGIC
+XP6 n2 out2 vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1 $ light load on out2
+XN6 n2 out2 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ light load on out2
+XP7 n3 n2 vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1 $ NAND with enable
+XP8 n3 zcd_en vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1 $ NAND with enable
+XN7 n3 n2 n4 gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair
+XN8 n4 zcd_en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair
+XP9 zc n3 vlogic vlogic sg13_hv_pmos w=4u l=0.45u ng=1 $ drives sequencer input
+XN9 zc n3 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 $ drives sequencer input
+C10 n2 gnd 1f
+C11 n3 gnd 1f
+C12 zc gnd 3f
+
+.ends zcd

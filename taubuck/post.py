@@ -1,0 +1,117 @@
+"""Figures of the whole-circuit benches, printed as 'name = number' for sign-off.
+
+Usage: python3 -m taubuck.post BENCH [WAVEFORM]
+The waveform defaults to waves.txt in $SIGNOFF_DIR (or the current folder).
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from taubuck import measure
+from taubuck.waveform import WaveformError, load
+
+SWITCH_ON = 0.5           # gate overdrive (V) from which a switch counts as on
+BURST_GAP = 3e-6          # pulses closer than this belong to one burst
+OUTPUT_CAPACITANCE = 100e-9
+IDLE_SPAN = 50e-6         # the idle current is averaged over this span
+
+
+def half(signal):
+    return 0.5 * (np.max(signal) + np.min(signal))
+
+
+def events(waves):
+    """Enable, calibration done, pulse starts and SW2 turn-offs, in seconds."""
+    time = waves["time"]
+    logic_level = half(waves["en"])
+    t_enable = measure.first_crossing(time, waves["en"], logic_level, "rise", "en")
+    t_done = measure.first_crossing(time, waves["done"], logic_level, "rise", "cal_done")
+    starts = measure.crossings(time, waves["hs"], logic_level, "rise")
+    sw2_off = measure.crossings(time, waves["sw2g"], 0.5 * np.median(waves["vin"]), "fall")
+    return t_enable, t_done, starts, sw2_off
+
+
+def emit(name, values):
+    for value in np.atleast_1d(values):
+        print(f"{name} = {value:.6g}")
+
+
+def regulation(waves):
+    time = waves["time"]
+    _, t_done, starts, sw2_off = events(waves)
+    burst_starts = measure.bursts(starts, BURST_GAP)
+    after_done = burst_starts[burst_starts > t_done]
+    if after_done.size < 3:
+        raise measure.MeasureError(f"only {after_done.size} bursts after calibration; three are needed")
+    # the first burst after calibration still carries the calibration's own pulses
+    steady = after_done[1]
+    spans = measure.cycles(burst_starts, steady)
+    vref = np.mean(waves["vref"])
+
+    emit("valley_error_mv", 1e3 * (measure.valleys(time, waves["out"], burst_starts, steady) - vref))
+    emit("ripple_mv", 1e3 * measure.ripple(time, waves["out"], spans))
+    emit("izcd_ua", 1e6 * measure.current_at(time, waves["il"], sw2_off[sw2_off > t_done]))
+    emit("efficiency_pct", measure.efficiency(time, waves["pin"], waves["pout"], spans,
+                                              waves["out"], OUTPUT_CAPACITANCE))
+    emit("shoot_through_ns", 1e9 * measure.overlap(time, waves["vin"] - waves["sw1g"] > SWITCH_ON,
+                                                   waves["sw2g"] > SWITCH_ON))
+    emit("bursts", len(spans))
+
+
+def startup(waves):
+    time = waves["time"]
+    t_enable, t_done, _, sw2_off = events(waves)
+    emit("calibrated_us", 1e6 * (t_done - t_enable))
+    after = sw2_off[sw2_off > t_done]
+    if after.size == 0:
+        raise measure.MeasureError("no pulse after calibration")
+    emit("izcd_ua", 1e6 * measure.current_at(time, waves["il"], after))
+    vref = np.mean(waves["vref"])
+    emit("valley_error_mv", 1e3 * (np.min(waves["out"][time > after[0]]) - vref))
+    logic_level = half(waves["en"])
+    bits = [waves[f"trim{bit}"][-1] > logic_level for bit in range(5)]
+    emit("trim_code", sum(int(value) << bit for bit, value in enumerate(bits)))
+
+
+def idle(waves):
+    """The load is taken off at the first comparator-led pulse after calibration."""
+    time = waves["time"]
+    _, t_done, starts, _ = events(waves)
+    after = starts[starts > t_done]
+    if after.size == 0:
+        raise measure.MeasureError("no pulse after calibration")
+    t_free = after[0]
+    if time[-1] < t_free + IDLE_SPAN:
+        raise measure.MeasureError(f"the run ends {1e6 * (t_free + IDLE_SPAN - time[-1]):.1f} us too early")
+    emit("iq_ua", 1e6 * measure.mean_over(time, waves["iin"], t_free, t_free + IDLE_SPAN))
+
+
+BENCHES = {"regulation": regulation, "startup": startup, "idle": idle}
+REQUIRED = {
+    "regulation": ("out", "vref", "vin", "pin", "pout", "il", "hs", "sw1g", "sw2g", "en", "done"),
+    "startup": ("out", "vref", "vin", "il", "hs", "sw2g", "en", "done",
+                "trim0", "trim1", "trim2", "trim3", "trim4"),
+    "idle": ("iin", "hs", "sw2g", "vin", "en", "done"),
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m taubuck.post {{{','.join(BENCHES)}}} [WAVEFORM]", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    default = Path(os.environ.get("SIGNOFF_DIR", ".")) / "waves.txt"
+    path = Path(argv[2]) if len(argv) == 3 else default
+    try:
+        BENCHES[bench](load(path, REQUIRED[bench]))
+    except (WaveformError, measure.MeasureError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
