@@ -12,9 +12,10 @@ build/cal_ctrl.vvp: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ -s cal_ctrl_cosim $(RTL)
 
-# whole circuit at the typical corner
+# whole circuit at the typical corner, with a point budget large enough for the whole record
 regulation: build
-	signoff sim signoff/taubuck.toml regulation --corner tt
+	signoff sim signoff/taubuck.toml regulation --corner tt --at points=1000000
+	$(PYTHON) -m taubuck.cost build/signoff/taubuck.sim.regulation/spec
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -15,10 +15,14 @@ Vsense_logic vlogic_board vlogic 0
 Vref_src vref_src 0 0.6
 Rref vref_src vref 10k
 Cref vref 0 2p
-Vclk clk_src 0 pulse(0 {vlogic} 0.3u 5n 5n 495n 1u)
+* The SoC stops the clock after 80 periods, since the macro uses it only during calibration.
+Vclk clk_src 0 pulse(0 {vlogic} 0.3u 5n 5n 495n 1u 80)
 Rclk clk_src clk 1k
 Ven en_src 0 pwl(0 0 5u 0 5.005u {vlogic})
 Ren en_src en 1k
+* SoC driver outputs and wires, so that each 1 kohm source sees more than gate capacitance
+Cclk clk 0 0.5p
+Cen en 0 0.5p
 
 * MACRO
 Xdut vin vlogic 0 lx out vref clk en cal_done trim4 trim3 trim2 trim1 trim0 taubuck

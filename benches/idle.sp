@@ -4,8 +4,9 @@ taubuck idle: no-load VIN current, the 150 uA load taken off at the first pulse 
 
 Iload out 0 150u
 
+* Larger steps lose convergence at the first edge after a quiet stretch, hence the 2 ns cap.
 .options method=gear reltol=1e-4
-.tran 1n 150u
+.tran 1n 150u 0 2n
 
 .control
 save v(vin) i(vsense_in) v(xdut.hs_on) v(xdut.xpower.g2) v(en) v(cal_done)

@@ -1,16 +1,21 @@
 taubuck regulation: enable, calibration and bursts into a resistive or current load
 .include spice/taubuck.spice
 .include benches/board.spice
-.param rload=1e12 iload=0 tstop=170u
+* light loads burst slowly, so their record is longer
+.param rload=1e12 iload=0 tstop={iload > 0 && iload < 60u ? 170u : 110u} points=45000
 
 Rload out load_return {rload}
 Vsense_load load_return 0 0
 Iload out 0 {iload}
 
+* Larger steps lose convergence at the first edge after a quiet stretch, hence the 2 ns cap.
+* The run is bounded by a count of time points, which make raises for the full record.
 .options method=gear reltol=1e-4
-.tran 1n {tstop}
+.csparam point_budget={points}
+.tran 1n {tstop} 0 2n
 
 .control
+stop after $&point_budget
 save v(out) v(vref) v(vin) v(vlogic) i(vsense_in) i(vsense_logic) i(vsense_l) i(vsense_load)
 + v(xdut.hs_on) v(xdut.xpower.g1) v(xdut.xpower.g2) v(en) v(cal_done)
 run

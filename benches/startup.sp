@@ -1,14 +1,18 @@
 taubuck startup: enable to calibration done from a 0.5 V precharge at 150 uA
 .include spice/taubuck.spice
 .include benches/board.spice
-.param tstop=90u
+.param tstop=90u points=45000
 
 Iload out 0 150u
 
+* Larger steps lose convergence at the first edge after a quiet stretch, hence the 2 ns cap.
+* The run is bounded by a count of time points, which make raises for the full record.
 .options method=gear reltol=1e-4
-.tran 1n {tstop}
+.csparam point_budget={points}
+.tran 1n {tstop} 0 2n
 
 .control
+stop after $&point_budget
 save v(out) v(vref) v(vin) i(vsense_l) v(xdut.hs_on) v(xdut.xpower.g2) v(en) v(cal_done)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 run

@@ -140,3 +140,73 @@ A second reading of the plan gave four more cases. They were worked by hand, not
        sequencer and ``cal_ctrl``.
      - Not built yet. The block and a run that ramps VLOGIC with EN tied to it are on the
        pending list.
+
+Review of the changed plan
+--------------------------
+
+Building the first cut changed the plan in six places: the sequencer is held in reset by a new
+logic output ``run`` until the bias and the comparator have settled, forced calibration pulses
+are skipped while OUT is above VREF (DR11), the comparator asserts ``cmp_low`` while unbiased
+(DR12), the SoC may stop CLK after ``cal_done``, ``cal_pulse`` has a defined shape, and the
+on-time generator is an rppd resistor from LX onto a MIM capacitor. A reader who had only the
+specification and the changed plan worked cases through these changes by hand and found the
+faults below. The EN path to both switches, the ``cal_pulse`` timing against the sampling of
+``late``, and the cost of the 1.2 uA draw of the on-time resistor were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Status and cover
+   * - DR14
+     - high
+     - Skipping forced pulses above VREF stalls the search at light loads. At 92 uA, 2.0 V and
+       a 20% high peak, OUT passes VREF after 17 pulses and the last pulses wait for OUT to
+       droop, so calibration ends near 85 us (130 us at 40 uA, no bound with no load). The
+       startup bench runs at 150 uA, where the stall is smallest.
+     - Lower the peak current of calibration pulses to about 1.4 mA, so that 25 pulses from
+       the start-up threshold stay below VREF, and let the first three clocks fire without the
+       VREF gate.
+     - Still open. Startup runs at 40 and 92 uA are on the pending list.
+   * - DR15
+     - medium
+     - A pulse whose detector never trips keeps SW2 on for the whole 3 us timeout. The current
+       reverses and reaches about -13 mA, and OUT drops by about 0.2 V.
+     - Keep the 3 us timeout only while ``startup`` is high and use about 0.75 us otherwise.
+       Votes are already taken only on an edge that sees ``pulse_done`` high and ``timeout``
+       low, and the watchdog counts clocks, not pulses.
+     - Still open for the timeout length. A bench with a detector held low is on the pending
+       list.
+   * - DR16
+     - medium
+     - The on-time follows RC ln(VIN/(VIN - Vt)) with Vt near VLOGIC/2, so the peak current
+       moves +-15% with VIN and VLOGIC before RC tolerance and delay are counted.
+     - Hold the capacitor at OUT outside phase A and trip a comparator at OUT + 0.3 V.
+     - Not built. The block bench ``ontime`` measured 1.75 to 2.23 mA over VIN and corners;
+       row ``ontime_peak`` holds it to 2 mA +-20%.
+   * - DR17
+     - medium
+     - With no load the 1.2 uA draw needs one pulse every 350 us, while the idle bench averages
+       over 50 us after the load comes off. The window holds no pulse and reads about 0.5 uA
+       where the true figure is about 0.8 uA.
+     - Average from the first idle pulse over four pulse periods, about 4 ms of simulation.
+     - Still open. The idle figure is a lower bound until then, and the item is on the
+       pending list.
+   * - DR18
+     - medium
+     - The SoC stops CLK after ``cal_done`` and then pulses EN low. The reset synchroniser gets
+       no clock edge, so ``run`` never rises again and OUT decays to 0 V.
+     - CLK must run from before EN rises until ``cal_done`` is high. The README states this at
+       the ``clk`` port.
+     - Stated. A logic bench case is on the pending list.
+   * - DR19
+     - low
+     - If ``bias_ok`` did not fall with EN, a short EN pulse would let ``run`` rise while the
+       bias restarts, and the unbiased comparator would make the sequencer pulse flat out.
+     - The bias block clears ``bias_ok`` while EN is low (device XMK5).
+     - Already handled in the circuit. An EN pulse shorter than the bias restart is on the
+       pending list as a bench case.

@@ -3,6 +3,33 @@ Design failures
 
 Each failure met while building the circuit, with its cause and its fix.
 
+Whole circuit
+-------------
+
+Pulses fired at enable, before the bias had settled
+   The first whole-circuit run fired pulses within 100 ns of EN. The comparator asserts
+   ``cmp_low`` while it is unbiased (DR12), and the sequencer was released by EN, so it took
+   that level as "OUT low" while the detector and its bias were still starting. Phase B then
+   ended at once and LX rang undamped. The sequencer is now released by the logic's ``run``
+   output, which rises once ``bias_ok`` is synchronised and four more clocks have passed.
+
+No operating point with the supplies at their full value
+   ngspice failed both gmin and source stepping on the whole circuit and fell back to a
+   transient operating point, which leaves latches in arbitrary states. Both rails now ramp up
+   from zero in the board deck, so the operating point is the unpowered circuit.
+
+Time step collapse after quiet stretches
+   With a 200 ns maximum step, every whole-circuit run and the on-time bench stopped with
+   "timestep too small" at the first switching edge after a quiet stretch. Looser tolerances,
+   trapezoidal integration, first-order Gear, more Newton iterations and ideal stand-ins for
+   the on-time resistor and capacitors did not help. A 2 ns maximum step with Gear and
+   reltol 1e-4 converges at every edge met so far. The cost is about 500 time points a
+   microsecond even where nothing switches.
+
+Input nodes with picosecond time constants
+   A 1 kohm source into the gate capacitance of a logic input gives a time constant of a few
+   picoseconds. The board deck now puts 0.5 pF (driver output and wire) on CLK and EN.
+
 Logic
 -----
 
@@ -12,3 +39,46 @@ X on the clock in co-simulation
    X while it crossed the band between them. The X reached the registers and held ``fire`` at
    X. The bridges now use one threshold at VLOGIC/2, and the kit cells in front of them give
    sharp edges.
+
+Blocks
+------
+
+Bias current low, then overshoot at enable
+   The first reference gave 33.5 nA on ``ibias_cmp`` and was shortened to ten rhigh segments
+   of 50 um. The first start-up circuit then drove the core to 7 uA and settled in 7 us,
+   because of large mirror gate area and a strong kick device. Smaller mirror units, a longer
+   kick device and a 150 fF start-up capacitor brought settling to 3 to 4.5 us. An overshoot
+   of the outputs at enable remains.
+
+Comparator delay of 2.7 and 3.7 us
+   The first stage charged a large capacitance at its high-impedance output, most of it from
+   the start-up offset devices. The mirror diode was moved to the VREF side so the offset
+   devices load the low-impedance node, and the second-stage input device was made smaller.
+
+Comparator output low for 8 us after enable at ss_cold
+   The input-pair wells were tied to the tail, which took about 10 us to charge from 35 nA.
+   The wells now go to VIN, and the "bias present" detector was slowed so that ``cmp_low``
+   stays asserted until both stages are awake.
+
+Detector delay of 64 ns
+   The first-stage output carried wide mirror and trim drains, and both stages slewed into
+   current-source loads. The trim was moved to the low-impedance side, a clamp follower holds
+   the first stage within about 0.2 V of its trip point, and the second stage got a resistor
+   load. The delay is now 16 to 30 ns across corners.
+
+False detector pulse after the dead time
+   The -0.5 V overload on LX collapsed the bias of the clamp, and the output overshot on
+   recovery. The clamp drain was moved to VIN.
+
+On-time resistor
+   An rhigh resistor (+-25% sheet, -2300 ppm/K) gave 2.93 mA at ss_cold and 1.74 mA at ff_hot.
+   A 2 Mohm rppd carried about 330 fF of distributed capacitance and made the ramp too slow.
+   The on-time now uses 500 kohm of rppd with a 17 um MIM capacitor.
+
+Gate sensing in the power stage
+   The SW2-low and damping-off senses had one inverter too many, so SW1 never turned on. The
+   extra stage was removed.
+
+A subcircuit parameter named ``ln``
+   ngspice read it as the logarithm and the deck did not run. The length parameters are now
+   ``lenp`` and ``lenn``.

@@ -9,6 +9,7 @@ module cal_ctrl (
     input  logic       late,        // polarity latch: SW2 opened after the zero crossing
     input  logic       timeout,     // phase B ended on the sequencer timeout
     input  logic       pulse_done,
+    output logic       run,         // releases the sequencer
     output logic       startup,     // comparator threshold at VREF - 100 mV
     output logic       cal_mode,
     output logic       cal_pulse,
@@ -144,6 +145,9 @@ module cal_ctrl (
     end
 
     assign cal_pulse    = toggle_rise ^ toggle_fall;
+    // The sequencer waits for the bias and the comparator to settle: cmp_low is asserted
+    // while the comparator is unbiased, and would otherwise fire pulses at enable.
+    assign run          = (state == SOFT_START) || (state == CALIBRATE) || (state == DONE);
     assign startup      = (state == WAIT_BIAS) || (state == SETTLE) || (state == SOFT_START);
     assign cal_mode     = (state == CALIBRATE);
     assign cal_done     = (state == DONE);

@@ -3,7 +3,7 @@
 
 * POWER PATH
 Xpower vin vlogic gnd lx out en_i hs_on ls_on sw2_off power_stage
-Xseq vlogic gnd ibias_seq lx en_i cmp_low zc cal_mode cal_pulse sw2_off hs_on ls_on zcd_en strobe
+Xseq vlogic gnd ibias_seq lx run cmp_low zc cal_mode cal_pulse sw2_off hs_on ls_on zcd_en strobe
 + pulse_done timeout sequencer
 
 * SENSING
@@ -27,9 +27,10 @@ Xlin_clk clk_l clk vlogic gnd sg13g2_buf_1
 Aread [en_l bias_ok_l cmp_low_l late_l timeout_l pulse_done_l clk_l]
 + [d_en d_bias_ok d_cmp_low d_late d_timeout d_pulse_done d_clk] logic_threshold
 Alogic [d_en d_bias_ok d_cmp_low d_late d_timeout d_pulse_done d_clk]
-+ [d_cal_done d_startup d_cal_mode d_cal_pulse d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] null cal_ctrl_rtl
-Adrive [d_cal_done d_startup d_cal_mode d_cal_pulse d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
-+ [cal_done_l startup_l cal_mode_l cal_pulse_l trim4_l trim3_l trim2_l trim1_l trim0_l] logic_driver
++ [d_run d_cal_done d_startup d_cal_mode d_cal_pulse d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] null cal_ctrl_rtl
+Adrive [d_run d_cal_done d_startup d_cal_mode d_cal_pulse d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
++ [run_l cal_done_l startup_l cal_mode_l cal_pulse_l trim4_l trim3_l trim2_l trim1_l trim0_l] logic_driver
+Xlout_run run run_l vlogic gnd sg13g2_buf_1
 Xlout_done cal_done cal_done_l vlogic gnd sg13g2_buf_1
 Xlout_startup startup startup_l vlogic gnd sg13g2_buf_1
 Xlout_mode cal_mode cal_mode_l vlogic gnd sg13g2_buf_1

@@ -1,0 +1,82 @@
+# taubuck
+
+taubuck is a micropower step-down converter macro on IHP SG13G2 for an implantable
+neural-recording SoC. It runs from a 2.0 to 3.3 V primary cell and makes a 0.6 V rail for a
+low-noise amplifier of about 92 uA (6.5 kohm), with an external 100 uH inductor (4 ohm) and a
+100 nF capacitor. It works in discontinuous conduction with pulse-frequency bursts. At enable
+it calibrates its zero-crossing detector: a polarity latch reads the switch node just after
+SW2 opens, and a successive-approximation search with a majority of five votes a bit sets the
+detector's 5-bit trim, so that SW2 opens at zero inductor current with the loop delay included.
+
+```
+          VIN                                                     L 100 uH, 4 ohm
+           |                                                   +---/\/\/\---+---- OUT (0.6 V)
+     +-----+------+       +--------------+     LX   pad        |            |
+     |   bias     |       | power_stage  |----------[]--------+           === 100 nF
+     | beta mult. |       | SW1  SW2     |                                  |
+     | bias_ok    |       | damping LX-OUT                                 GND
+     +--+--+--+---+       +---^-----^----+
+        |  |  |               |hs_on|ls_on   sw2_off
+        |  |  |           +---+-----+------------+        +-----------------+
+        |  |  +---------->|      sequencer       |<-------| comparator      |<-- OUT, VREF
+        |  |              | on-time, phase B,    | cmp_low| start-up offset |
+        |  |              | strobe, wait, arm    |        +-----------------+
+        |  |              +--+------+-------+----+
+        |  |      zcd_en     |   zc |strobe |pulse_done, timeout
+        |  +-->+---------+<--+      |       v
+        |      |  zcd    |----------+  +----------------+      +-------------------+
+        |      | 5b trim |<------------| polarity_latch |-late>| cal_ctrl (RTL)    |<-- CLK, EN
+        |      +---------+   trim[4:0] +----------------+      | SAR, majority of 5|--> cal_done
+        +--------------------------------------------------->  +-------------------+
+```
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| `vin` | supply | 2.0 to 3.3 V | battery, power stage and analog blocks |
+| `vlogic` | supply | 1.08 to 1.32 V | sequencer, logic, low side of the level shifters |
+| `gnd` | ground | | one ground for both supplies |
+| `lx` | output | -0.7 V to VIN + 0.7 V | switch node to the inductor |
+| `out` | input | 0.6 V | output sense, at the capacitor |
+| `vref` | input | 0.6 V | reference from the SoC |
+| `clk` | input | VLOGIC | 1 MHz, used during calibration only; it must run from before EN rises until `cal_done` is high |
+| `en` | input | VLOGIC | enable; low resets the logic, the sequencer and the bias |
+| `cal_done` | output | VLOGIC | calibration finished |
+| `trim[4:0]` | output | VLOGIC | calibrated detector code, for test |
+
+RESULTS_PLACEHOLDER
+
+## Tools
+
+The project needs these tools, all installed on the project's machines:
+
+- `signoff`, the project's sign-off command. It runs every bench at every corner and holds
+  each figure to the specification. Only its last line `SIGNOFF PASS` is signed off.
+  `SIGNOFF OPEN` means that everything that failed is on the pending list.
+- ngspice 45 with XSPICE and the Icarus co-simulation bridge, Icarus Verilog 13, and the
+  IHP SG13G2 kit under `$PDK_ROOT`.
+- Python 3 with numpy and pytest.
+
+## Use
+
+```
+make          # builds the logic and runs the whole circuit at the typical corner
+make test     # unit tests, then signoff run on each configuration in signoff/
+```
+
+`.ci/run` installs what these commands need and runs `make test`. The figures not met yet,
+and every part of the specification not built yet, are listed in `signoff/pending`, which CI
+prints.
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block, and the top level `taubuck.spice` |
+| `rtl/` | `cal_ctrl.sv`, the calibration logic |
+| `benches/` | whole-circuit decks, the bias start-up deck, the board around the macro, block decks in `blocks/` |
+| `taubuck/` | measurement code called by the benches (`python3 -m taubuck.post BENCH`) |
+| `tests/` | unit tests of the measurement code, and the planted faults in `faults/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review and the design failures |
