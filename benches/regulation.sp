@@ -2,14 +2,15 @@ taubuck regulation: enable, calibration and bursts into a resistive or current l
 .include spice/taubuck.spice
 .include benches/board.spice
 * light loads burst slowly, so their record is longer
-.param rload=1e12 iload=0 tstop={iload > 0 && iload < 60u ? 170u : 110u} points=45000
+.param rload=1e12 iload=0 tstop={iload > 0 && iload < 60u ? 170u : 110u} points=30000
 
 Rload out load_return {rload}
 Vsense_load load_return 0 0
 Iload out 0 {iload}
 
 * Larger steps lose convergence at the first edge after a quiet stretch, hence the 2 ns cap.
-* The run is bounded by a count of time points, which make raises for the full record.
+* The run is bounded by a count of time points, about the 8 CPU minutes a run that the plan
+* allows; make raises the count for the full record.
 .options method=gear reltol=1e-4
 .csparam point_budget={points}
 .tran 1n {tstop} 0 2n

@@ -1,12 +1,13 @@
 taubuck startup: enable to calibration done from a 0.5 V precharge at 150 uA
 .include spice/taubuck.spice
 .include benches/board.spice
-.param tstop=90u points=45000
+.param tstop=90u points=30000
 
 Iload out 0 150u
 
 * Larger steps lose convergence at the first edge after a quiet stretch, hence the 2 ns cap.
-* The run is bounded by a count of time points, which make raises for the full record.
+* The run is bounded by a count of time points, about the 8 CPU minutes a run that the plan
+* allows; make raises the count for the full record.
 .options method=gear reltol=1e-4
 .csparam point_budget={points}
 .tran 1n {tstop} 0 2n

@@ -28,7 +28,10 @@ def events(waves):
     time = waves["time"]
     logic_level = half(waves["en"])
     t_enable = measure.first_crossing(time, waves["en"], logic_level, "rise", "en")
-    t_done = measure.first_crossing(time, waves["done"], logic_level, "rise", "cal_done")
+    try:
+        t_done = measure.first_crossing(time, waves["done"], logic_level, "rise", "cal_done")
+    except measure.MeasureError:
+        raise measure.MeasureError(f"cal_done never rises; the run ends at {1e6 * time[-1]:.1f} us") from None
     starts = measure.crossings(time, waves["hs"], logic_level, "rise")
     sw2_off = measure.crossings(time, waves["sw2g"], 0.5 * np.median(waves["vin"]), "fall")
     return t_enable, t_done, starts, sw2_off

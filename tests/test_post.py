@@ -127,3 +127,12 @@ def test_idle_run_too_short_fails(tmp_path, capsys):
     np.savetxt(path, table, header=" ".join(names + ["iin"]), comments="", fmt="%.9e")
     assert post.main(["post", "idle", str(path)]) == 1
     assert "too early" in capsys.readouterr().err
+
+
+def test_run_that_ends_before_calibration_fails(tmp_path, capsys):
+    path = converter(tmp_path / "w.txt")
+    data = np.loadtxt(path, skiprows=1)
+    header = path.read_text().splitlines()[0]
+    np.savetxt(path, data[data[:, 0] < 12e-6], header=header, comments="", fmt="%.9e")
+    assert post.main(["post", "startup", str(path)]) == 1
+    assert "cal_done never rises; the run ends at 12.0 us" in capsys.readouterr().err

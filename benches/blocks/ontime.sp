@@ -45,11 +45,13 @@ Cok bias_ok 0 5f
 .ic v(out)=0.6
 
 .options method=gear reltol=1e-4
-.tran 1n 8u 0 2n
+.tran 1n 6u 0 2n
 .control
 run
-meas tran ipk max i(Vil) from=5u to=8u
+* the first pulse after release starts from zero current
+meas tran ipk max i(Vil) from=5u to=5.6u
 let ipk_ma = ipk*1e3
 print ipk_ma
+rusage tranpoints
 .endc
 .end

@@ -45,7 +45,26 @@ detector's 5-bit trim, so that SW2 opens at zero inductor current with the loop 
 | `cal_done` | output | VLOGIC | calibration finished |
 | `trim[4:0]` | output | VLOGIC | calibrated detector code, for test |
 
-RESULTS_PLACEHOLDER
+## Results
+
+This is the first cut: every block is transistors on sg13_hv devices with estimated wire
+loads, the logic is its RTL co-simulated in ngspice, and nothing is drawn yet, so every figure
+is from the schematic. The limits are the specification's.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| Bias reference current after a VIN ramp (1 us and 1 ms) | at least 25 nA | 34.6 nA (ss_cold) to 97.0 nA (ff_hot) | schematic, `signoff sim signoff/taubuck.toml bias_startup`, all corners |
+| Inductor peak of the first pulse, on-time generator | 2 mA +-20% | 1.76 mA (2.0 V) and 2.11 mA (3.3 V) at tt; 3.26 and 3.40 mA at ss_cold; 2.64 mA at ff_hot 3.3 V | schematic, `signoff sim signoff/taubuck.toml ontime`, all corners |
+FULL_RUN_ROWS
+
+The whole-circuit rows of sign-off are open. Each whole-circuit run in CI is bounded at
+30,000 time points, about the 8 CPU minutes a run that the plan allows, and that budget ends
+near 16 us, before calibration is done. `make` runs the regulation bench at tt with the budget
+raised. The open items and their reasons are in `signoff/pending`.
+
+## Simulation cost
+
+COST_ROWS
 
 ## Tools
 
