@@ -13,6 +13,7 @@ Iload out 0 {iload}
 * allows; make raises the count for the full record.
 .options method=gear reltol=1e-4
 .csparam point_budget={points}
+.csparam load_current={iload}
 .tran 1n {tstop} 0 2n
 
 .control
@@ -22,7 +23,7 @@ save v(out) v(vref) v(vin) v(vlogic) i(vsense_in) i(vsense_logic) i(vsense_l) i(
 run
 rusage trantime tranpoints
 let pin = v(vin)*i(vsense_in) + v(vlogic)*i(vsense_logic)
-let pout = v(out)*(i(vsense_load) + {iload})
+let pout = v(out)*(i(vsense_load) + $&load_current)
 let out = v(out)
 let vref = v(vref)
 let vin = v(vin)

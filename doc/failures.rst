@@ -82,3 +82,18 @@ Gate sensing in the power stage
 A subcircuit parameter named ``ln``
    ngspice read it as the logarithm and the deck did not run. The length parameters are now
    ``lenp`` and ``lenn``.
+
+Benches
+-------
+
+Bracketed parameters inside ``.control``
+   The first full-length regulation run finished, but its waveform table was never written:
+   ``let pout`` used ``{iload}``, which ngspice does not expand inside ``.control``, and the
+   failed ``let`` took ``wrdata`` with it. The load current now reaches the control section
+   through ``.csparam``, as the point budget does.
+
+``resume`` after the end of a run
+   A profiling copy of the startup deck stopped every 10 us and resumed. Once the run had
+   reached its stop time, the next ``resume`` started the transient again from zero, and the
+   first record was lost when that second run was ended. Benches resume only while the run is
+   short of its stop time.

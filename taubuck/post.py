@@ -14,19 +14,16 @@ from taubuck import measure
 from taubuck.waveform import WaveformError, load
 
 SWITCH_ON = 0.5           # gate overdrive (V) from which a switch counts as on
+LOGIC_THRESHOLD = 0.5     # V, below half of the lowest VLOGIC (1.08 V)
 BURST_GAP = 3e-6          # pulses closer than this belong to one burst
 OUTPUT_CAPACITANCE = 100e-9
 IDLE_SPAN = 50e-6         # the idle current is averaged over this span
 
 
-def half(signal):
-    return 0.5 * (np.max(signal) + np.min(signal))
-
-
 def events(waves):
     """Enable, calibration done, pulse starts and SW2 turn-offs, in seconds."""
     time = waves["time"]
-    logic_level = half(waves["en"])
+    logic_level = LOGIC_THRESHOLD
     t_enable = measure.first_crossing(time, waves["en"], logic_level, "rise", "en")
     try:
         t_done = measure.first_crossing(time, waves["done"], logic_level, "rise", "cal_done")
@@ -74,8 +71,7 @@ def startup(waves):
     emit("izcd_ua", 1e6 * measure.current_at(time, waves["il"], after))
     vref = np.mean(waves["vref"])
     emit("valley_error_mv", 1e3 * (np.min(waves["out"][time > after[0]]) - vref))
-    logic_level = half(waves["en"])
-    bits = [waves[f"trim{bit}"][-1] > logic_level for bit in range(5)]
+    bits = [waves[f"trim{bit}"][-1] > LOGIC_THRESHOLD for bit in range(5)]
     emit("trim_code", sum(int(value) << bit for bit, value in enumerate(bits)))
 
 

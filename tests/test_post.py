@@ -96,43 +96,40 @@ def test_missing_waveform_exits_non_zero(tmp_path, capsys):
     assert post.main(["post", "nobench"]) == 2
 
 
-def test_run_with_too_few_bursts_fails(tmp_path, capsys):
-    path = converter(tmp_path / "w.txt")
+def rewrite(path, end=None, iin=None):
+    """The run cut at end (s), with an iin column from a function of time added."""
     data = np.loadtxt(path, skiprows=1)
-    header = path.read_text().splitlines()[0]
-    np.savetxt(path, data[data[:, 0] < 50e-6], header=header, comments="", fmt="%.9e")
+    names = path.read_text().splitlines()[0].split()
+    if end is not None:
+        data = data[data[:, 0] < end]
+    if iin is not None:
+        data = np.column_stack((data, iin(data[:, 0])))
+        names.append("iin")
+    np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.9e")
+    return path
+
+
+def test_run_with_too_few_bursts_fails(tmp_path, capsys):
+    path = rewrite(converter(tmp_path / "w.txt"), end=50e-6)
     assert post.main(["post", "regulation", str(path)]) == 1
     assert "bursts after calibration" in capsys.readouterr().err
 
 
 def test_idle_averages_fifty_microseconds_after_the_first_pulse(tmp_path, capsys):
-    path = converter(tmp_path / "w.txt")
-    data = np.loadtxt(path, skiprows=1)
-    names = path.read_text().splitlines()[0].split()
-    time = data[:, 0]
     # 3 uA until the first pulse after calibration (20 us), 1 uA for 50 us, then 9 uA
-    iin = np.where(time < 20e-6, 3e-6, np.where(time < 70e-6, 1e-6, 9e-6))
-    table = np.column_stack((data, iin))
-    np.savetxt(path, table, header=" ".join(names + ["iin"]), comments="", fmt="%.9e")
+    path = rewrite(converter(tmp_path / "w.txt"),
+                   iin=lambda time: np.where(time < 20e-6, 3e-6, np.where(time < 70e-6, 1e-6, 9e-6)))
     assert post.main(["post", "idle", str(path)]) == 0
     assert figures(capsys)["iq_ua"] == pytest.approx([1.0], abs=0.02)
 
 
 def test_idle_run_too_short_fails(tmp_path, capsys):
-    path = converter(tmp_path / "w.txt")
-    data = np.loadtxt(path, skiprows=1)
-    names = path.read_text().splitlines()[0].split()
-    short = data[data[:, 0] < 60e-6]
-    table = np.column_stack((short, np.full(len(short), 1e-6)))
-    np.savetxt(path, table, header=" ".join(names + ["iin"]), comments="", fmt="%.9e")
+    path = rewrite(converter(tmp_path / "w.txt"), end=60e-6, iin=lambda time: np.full(len(time), 1e-6))
     assert post.main(["post", "idle", str(path)]) == 1
     assert "too early" in capsys.readouterr().err
 
 
 def test_run_that_ends_before_calibration_fails(tmp_path, capsys):
-    path = converter(tmp_path / "w.txt")
-    data = np.loadtxt(path, skiprows=1)
-    header = path.read_text().splitlines()[0]
-    np.savetxt(path, data[data[:, 0] < 12e-6], header=header, comments="", fmt="%.9e")
+    path = rewrite(converter(tmp_path / "w.txt"), end=12e-6)
     assert post.main(["post", "startup", str(path)]) == 1
     assert "cal_done never rises; the run ends at 12.0 us" in capsys.readouterr().err

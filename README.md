@@ -55,16 +55,37 @@ is from the schematic. The limits are the specification's.
 |---|---|---|---|
 | Bias reference current after a VIN ramp (1 us and 1 ms) | at least 25 nA | 34.6 nA (ss_cold) to 97.0 nA (ff_hot) | schematic, `signoff sim signoff/taubuck.toml bias_startup`, all corners |
 | Inductor peak of the first pulse, on-time generator | 2 mA +-20% | 1.76 mA (2.0 V) and 2.11 mA (3.3 V) at tt; 3.26 and 3.40 mA at ss_cold; 2.64 mA at ff_hot 3.3 V | schematic, `signoff sim signoff/taubuck.toml ontime`, all corners |
-FULL_RUN_ROWS
+| Enable to `cal_done`, 0.5 V precharge, 6.5 kohm, VIN 3.0 V | at most 50 us | 33.3 us (EN at 5.0 us, `cal_done` at 38.3 us) | schematic, full-length regulation run at tt (run A below) |
+| Calibration search | five decisions, majority of five | 15 pulses, three agreeing votes a bit, codes 16, 24, 20, 18, 19, final code 19 | schematic, run A |
+| Output before each burst in regulation, 6.5 kohm | VREF +-20 mV | about 0.597 to 0.598 V, estimated from LX while the damping switch holds it at OUT | schematic, run A |
 
 The whole-circuit rows of sign-off are open. Each whole-circuit run in CI is bounded at
 30,000 time points, about the 8 CPU minutes a run that the plan allows, and that budget ends
-near 16 us, before calibration is done. `make` runs the regulation bench at tt with the budget
+near 11 us, before calibration is done. `make` runs the regulation bench at tt with the budget
 raised. The open items and their reasons are in `signoff/pending`.
 
 ## Simulation cost
 
-COST_ROWS
+We ran the regulation bench once at full length at tt (VIN 3.0 V, 6.5 kohm), outside
+sign-off and with the point budget lifted, on one thread while other runs shared the machine
+(run A). The sequence in its waveforms is as planned: `bias_ok` rises 0.1 us after EN,
+`run` releases the sequencer at 13.3 us, soft start ends and `cal_mode` rises at 20.3 us, and
+the five SAR decisions end with `cal_done` at 38.3 us. Regulation then runs in bursts of two
+pulses every 9.0 us, and LX settles onto OUT within 1 us of each burst. The run's own
+waveform table was not written, because a `let` line in the deck used a bracketed parameter
+inside `.control` (mended since), so its valley, ripple, detector current, efficiency and
+shoot-through figures were not measured. A startup run at 150 uA was lost the same way.
+
+| Run | Simulated | Time points | Points a us | CPU minutes |
+|---|---|---|---|---|
+| run A, regulation at tt, 6.5 kohm, full length | 110 us | 209,257 | 1,900 (3,000 to 4,100 during calibration, 1,100 to 1,300 in regulation) | 76.4 |
+| each whole-circuit run in CI, cut at 30,000 points | about 11 us | 30,000 | about 1,900 | CI_RUN_MINUTES |
+| `ontime` block bench, 6 us | 6 us | about 10,000 | about 1,700 | about 3 |
+
+Each time point costs 17 to 22 ms with about 600 PSP devices, and the 2 ns step cap alone gives
+500 points a microsecond. A whole-circuit run therefore costs about ten times the 8 CPU
+minutes that the plan allows, and the corners cannot be closed in CI until the simulation
+cost comes down. The whole `signoff run` in CI took CI_TOTAL_MINUTES minutes on 8 cores.
 
 ## Tools
 
