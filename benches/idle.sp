@@ -16,15 +16,18 @@ save v(vin) i(vsense_in) v(xdut.hs_on) v(xdut.xpower.g2) v(en) v(cal_done)
 stop after $&point_budget
 stop when v(cal_done) > 0.5
 run
-delete all
-stop after $&point_budget
-stop when v(xdut.hs_on) > 0.5
-resume
-* the first pulse after calibration: the load comes off and the run goes on to its end
-alter iload dc=0
-delete all
-stop after $&point_budget
-resume
+* a stop on the budget ends the run: the budget breakpoint does not fire twice
+if length(time) < point_budget
+  delete 2
+  stop when v(xdut.hs_on) > 0.5
+  resume
+  if length(time) < point_budget
+    * the first pulse after calibration: the load comes off and the run goes on to its end
+    alter iload dc=0
+    delete 3
+    resume
+  end
+end
 rusage trantime tranpoints
 let iin = i(vsense_in)
 let vin = v(vin)
