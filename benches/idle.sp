@@ -3,7 +3,7 @@ taubuck idle: no-load VIN current, the 150 uA load taken off at the first pulse 
 .include benches/board.spice
 
 Iload out 0 150u
-.param points=30000
+.param points=20000
 
 * Larger steps lose convergence at the first edge after a quiet stretch, hence the 2 ns cap.
 * The run is bounded by a count of time points, counted from its start.

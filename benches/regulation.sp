@@ -2,7 +2,7 @@ taubuck regulation: enable, calibration and bursts into a resistive or current l
 .include spice/taubuck.spice
 .include benches/board.spice
 * light loads burst slowly, so their record is longer
-.param rload=1e12 iload=0 tstop={iload > 0 && iload < 60u ? 170u : 110u} points=30000
+.param rload=1e12 iload=0 tstop={iload > 0 && iload < 60u ? 170u : 110u} points=20000
 
 Rload out load_return {rload}
 Vsense_load load_return 0 0

@@ -1,7 +1,7 @@
 taubuck startup: enable to calibration done from a 0.5 V precharge at 150 uA
 .include spice/taubuck.spice
 .include benches/board.spice
-.param tstop=90u points=30000
+.param tstop=90u points=20000
 
 Iload out 0 150u
 

@@ -60,8 +60,8 @@ is from the schematic. The limits are the specification's.
 | Output before each burst in regulation, 6.5 kohm | VREF +-20 mV | about 0.597 to 0.598 V, estimated from LX while the damping switch holds it at OUT | schematic, run A |
 
 The whole-circuit rows of sign-off are open. Each whole-circuit run in CI is bounded at
-30,000 time points, about the 8 CPU minutes a run that the plan allows, and that budget ends
-near 11 us, before calibration is done. `make` runs the regulation bench at tt with the budget
+20,000 time points, about the 8 CPU minutes a run that the plan allows, and that budget ends
+near 14 us, before calibration starts. `make` runs the regulation bench at tt with the budget
 raised. The open items and their reasons are in `signoff/pending`.
 
 ## Simulation cost
@@ -74,18 +74,22 @@ the five SAR decisions end with `cal_done` at 38.3 us. Regulation then runs in b
 pulses every 9.0 us, and LX settles onto OUT within 1 us of each burst. The run's own
 waveform table was not written, because a `let` line in the deck used a bracketed parameter
 inside `.control` (mended since), so its valley, ripple, detector current, efficiency and
-shoot-through figures were not measured. A startup run at 150 uA was lost the same way.
+shoot-through figures were not measured. A full-length startup run at 150 uA was lost when
+a profiling copy of its deck restarted after its last stop (see the design failures).
 
 | Run | Simulated | Time points | Points a us | CPU minutes |
 |---|---|---|---|---|
 | run A, regulation at tt, 6.5 kohm, full length | 110 us | 209,257 | 1,900 (3,000 to 4,100 during calibration, 1,100 to 1,300 in regulation) | 76.4 |
-| each whole-circuit run in CI, cut at 30,000 points | about 11 us | 30,000 | about 1,900 | CI_RUN_MINUTES |
+| each whole-circuit run of an earlier CI run, cut at a budget of 30,000 points | 18 to 20 us | 37,600 to 38,900 counted | about 2,000 | 10 to 16 |
 | `ontime` block bench, 6 us | 6 us | about 10,000 | about 1,700 | about 3 |
 
 Each time point costs 17 to 22 ms with about 600 PSP devices, and the 2 ns step cap alone gives
 500 points a microsecond. A whole-circuit run therefore costs about ten times the 8 CPU
 minutes that the plan allows, and the corners cannot be closed in CI until the simulation
-cost comes down. The whole `signoff run` in CI took CI_TOTAL_MINUTES minutes on 8 cores.
+cost comes down. The earlier CI run (`.ci/run` on a clean clone, budget 30,000 points, with
+two full-length runs sharing the 8 cores) was stopped after 77 minutes, with the idle run still
+going: its deck resumed past the budget, which is mended. The budget is now 20,000 points.
+`.ci/run` has not been run whole on the final tree.
 
 ## Tools
 
