@@ -30,6 +30,10 @@ detector's 5-bit trim, so that SW2 opens at zero inductor current with the loop 
         +--------------------------------------------------->  +-------------------+
 ```
 
+The logic's `run` output releases the sequencer once the bias and the comparator have settled,
+and EN low resets the logic, and through `run` the sequencer, at once. The power stage also
+takes EN directly and holds both switches off while it is low.
+
 ## Ports
 
 | Port | Direction | Level | Function |
