@@ -65,7 +65,7 @@ is from the schematic. The limits are the specification's.
 
 The whole-circuit rows of sign-off are open. Each whole-circuit run in CI is bounded at
 20,000 time points, about the 8 CPU minutes a run that the plan allows, and that budget ends
-near 14 us, before calibration starts. `make` runs the regulation bench at tt with the budget
+near 16 us, before calibration starts. `make` runs the regulation bench at tt with the budget
 raised. The open items and their reasons are in `signoff/pending`.
 
 ## Simulation cost
