@@ -23,13 +23,12 @@ IDLE_SPAN = 50e-6         # the idle current is averaged over this span
 def events(waves):
     """Enable, calibration done, pulse starts and SW2 turn-offs, in seconds."""
     time = waves["time"]
-    logic_level = LOGIC_THRESHOLD
-    t_enable = measure.first_crossing(time, waves["en"], logic_level, "rise", "en")
+    t_enable = measure.first_crossing(time, waves["en"], LOGIC_THRESHOLD, "rise", "en")
     try:
-        t_done = measure.first_crossing(time, waves["done"], logic_level, "rise", "cal_done")
+        t_done = measure.first_crossing(time, waves["done"], LOGIC_THRESHOLD, "rise", "cal_done")
     except measure.MeasureError:
         raise measure.MeasureError(f"cal_done never rises; the run ends at {1e6 * time[-1]:.1f} us") from None
-    starts = measure.crossings(time, waves["hs"], logic_level, "rise")
+    starts = measure.crossings(time, waves["hs"], LOGIC_THRESHOLD, "rise")
     sw2_off = measure.crossings(time, waves["sw2g"], 0.5 * np.median(waves["vin"]), "fall")
     return t_enable, t_done, starts, sw2_off
 
