@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
 
-.PHONY: all build unit test regulation clean
+.PHONY: all build unit test regulation crossings clean
 
 all: regulation
 
@@ -16,6 +16,38 @@ build/cal_ctrl.vvp: $(RTL)
 regulation: build
 	signoff sim signoff/taubuck.toml regulation --corner tt --at points=1000000
 	$(PYTHON) -m taubuck.cost build/signoff/taubuck.sim.regulation/spec
+
+# block benches at every crossing corner, logs and figures in build/crossings
+CROSSINGS := benches/crossings.toml
+CROSSINGS_LIST = $(PYTHON) -c 'import sys, tomllib; print(" ".join(item["name"] for item in tomllib.load(open("$(CROSSINGS)", "rb"))[sys.argv[1]]))'
+
+crossings:
+	@rm -rf build/crossings; mkdir -p build/crossings; \
+	benches=$$($(CROSSINGS_LIST) bench); corners=$$($(CROSSINGS_LIST) corner); \
+	passed=0; failed=""; \
+	for bench in $$benches; do \
+		for corner in $$corners; do \
+			at=""; \
+			if [ $$bench = bias_startup ]; then at="--at tramp=1u,1m"; fi; \
+			log=build/crossings/$$bench.$$corner.log; \
+			if signoff sim $(CROSSINGS) $$bench --corner $$corner $$at > $$log 2>&1; then \
+				status=ok; passed=$$((passed + 1)); \
+			else \
+				status=FAILED; failed="$$failed $$bench/$$corner"; \
+			fi; \
+			for run in build/signoff/crossings.sim.$$bench/spec/$$bench/*/run.log; do \
+				[ -f $$run ] || continue; \
+				case_name=$$(basename $$(dirname $$run)); \
+				cp $$run build/crossings/$$bench.$$case_name.run.log; \
+				grep -E '^[A-Za-z0-9_]+ = ' $$run | sed "s/^/$$bench $$case_name /" >> build/crossings/figures.txt; \
+			done; \
+			printf '%-16s %-16s %s\n' $$bench $$corner $$status; \
+		done; \
+	done; \
+	echo; echo "crossings: $$passed runs ok, $$(echo $$failed | wc -w) failed"; \
+	for run in $$failed; do echo "  failed: $$run"; done; \
+	echo "figures in build/crossings/figures.txt, logs in build/crossings"; \
+	[ -z "$$failed" ]
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,216 @@
+Block benches at the corner crossings
+=====================================
+
+The three sign-off corners always pair the same ends of each range. Slow devices go with
+0 C, 2.0 V, VLOGIC 1.08 V and worst-case passives, and fast devices with 70 C, 3.3 V,
+VLOGIC 1.32 V and best-case passives. A block that depends on one of these ends against
+another is never shown the other pairing. We ran the short block benches once, outside CI,
+at six corners that break the pairing, and at the three sign-off corners beside them.
+
+Every run is on the hand-written schematics in ``spice/``, with the kit's corner models, a
+fixed seed and one ngspice thread. Nothing is drawn yet, so there is no extracted netlist.
+
+Corners
+-------
+
+Each crossing takes VLOGIC from the other end of its range than the sign-off corner of the
+same process. HBT models follow the resistors and capacitors. No block here contains an HBT.
+
+=================  =======  =====  ====  ======  =========  =====================================================
+Corner             Process  VIN    Temp  VLOGIC  Passives   Case added
+=================  =======  =====  ====  ======  =========  =====================================================
+tt                 tt       3.0 V  27 C  1.20 V  typical    sign-off
+ss_cold            ss       2.0 V  0 C   1.08 V  wcs        sign-off
+ff_hot             ff       3.3 V  70 C  1.32 V  bcs        sign-off
+ss_cold_3v3        ss       3.3 V  0 C   1.32 V  wcs        slow and cold at the high input
+ff_hot_2v0         ff       2.0 V  70 C  1.08 V  bcs        fast and hot at the low input
+ss_hot             ss       2.0 V  70 C  1.32 V  wcs        slow devices with the least headroom, hot
+ff_cold            ff       3.3 V  0 C   1.08 V  bcs        fast devices with the largest currents, cold
+ff_passives_wcs    ff       3.3 V  70 C  1.08 V  wcs        least bias current against the most leakage
+ss_passives_bcs    ss       2.0 V  0 C   1.32 V  bcs        most bias current through slow devices at 2.0 V
+=================  =======  =====  ====  ======  =========  =====================================================
+
+The last four need a choice of VIN. ss_hot keeps slow devices at 2.0 V, where headroom is
+smallest, because ss_cold_3v3 already covers slow devices at 3.3 V. ff_cold keeps fast
+devices at 3.3 V for the same reason. The two passive corners start from the sign-off corner
+of their process and swap only the passives and VLOGIC. With high rhigh the bias current is
+lowest, and fast devices at 70 C and 3.3 V leak the most, so the leak pull-down that keeps
+the comparator's ``present`` low and the starved stages see their worst ratio at
+ff_passives_wcs. ss_passives_bcs is the reverse case, the highest bias current through slow
+devices at 2.0 V.
+
+Runs
+----
+
+``make crossings`` runs every bench of ``benches/crossings.toml`` at every corner of it, one
+run at a time, through ``signoff sim benches/crossings.toml BENCH --corner CORNER``. It
+writes each log, each ngspice log and a list of all printed figures to ``build/crossings``,
+and ends with the number of runs that failed to complete. The configuration has no
+``[[spec]]`` rows, so signoff judges nothing there. The figures below were held to the
+block targets by hand. All 45 runs completed, and the whole target takes about 3.5 minutes.
+
+To tell VIN from VLOGIC at two findings, we also ran single sign-off corners with one value
+changed, for example ``signoff sim benches/crossings.toml comparator --corner ss_cold --at
+vdd=3.3``.
+
+==============  ====================================  ================================
+Bench           Deck                                  Cells on transistors
+==============  ====================================  ================================
+bias            ``benches/blocks/bias.sp``            bias
+bias_startup    ``benches/bias_startup.sp``           bias, at ``tramp`` 1 us and 1 ms
+comparator      ``benches/blocks/comparator.sp``      bias, comparator
+zcd             ``benches/blocks/zcd.sp``             zcd, from an ideal 100 nA bias
+polarity_latch  ``benches/blocks/polarity_latch.sp``  polarity_latch
+==============  ====================================  ================================
+
+The detector deck takes an ideal 100 nA source in place of the bias block, so the spread of
+the reference (35 to 97 nA over these corners) is not carried into the detector figures.
+
+Results
+-------
+
+Figures outside their target are marked with an asterisk.
+
+Bias
+~~~~
+
+The reference must give at least 25 nA after a VIN ramp and settle within the 15 us that
+the logic allows. ``iref`` after the ramp equals the settled ``ibias_cmp`` of the bias
+bench to four digits at every corner, for both ramps.
+
+=================  ==========  ============  ============  =============
+Corner             iref (nA)   Settle (us)   bias_ok (us)  VIN peak (uA)
+=================  ==========  ============  ============  =============
+tt                 54.6        3.76          0.09          41.5
+ss_cold            34.6        4.47          0.42          18.5
+ff_hot             97.0        3.00          0.07          51.0
+ss_cold_3v3        37.3        4.43          0.09          50.5
+ff_hot_2v0         91.1        3.02          0.20          18.5
+ss_hot             51.4        4.08          0.34          16.8
+ff_cold            66.3        3.29          0.06          62.7
+ff_passives_wcs    55.0        4.07          0.08          51.8
+ss_passives_bcs    61.0        3.25          0.35          19.5
+=================  ==========  ============  ============  =============
+
+Settling is the last time ``ibias_cmp`` leaves 10% of its final value, from enable. The VIN
+peak is the overshoot at enable, which has no limit of its own.
+
+Comparator
+~~~~~~~~~~
+
+The delay must stay under 2.5 us with OUT ramping at 10 mV/us through VREF, and ``cmp_low``
+must be asserted while the comparator is unbiased. The start-up offset is designed for
+about 100 mV.
+
+=================  ===========  ===========  ===========  ============  ========  ===============
+Corner             Fall (us)    Rise (us)    Center (mV)  Start-up      Iq (nA)   cmp_low unbiased
+                                                          offset (mV)
+=================  ===========  ===========  ===========  ============  ========  ===============
+tt                 2.11         1.32         4.0          95.3          165       1.20 V
+ss_cold            2.32         1.68         3.2          90.6          106       1.08 V
+ff_hot             1.70         0.98         3.6          110.9         293       1.32 V
+ss_cold_3v3        2.57 *       1.63         4.7          84.7          114       1.32 V
+ff_hot_2v0         1.52         0.99         2.7          116.4         274       1.08 V
+ss_hot             2.05         1.46         3.0          116.1         156       1.32 V
+ff_cold            1.89         1.11         3.9          86.2          200       1.08 V
+ff_passives_wcs    2.27         1.30         4.9          105.9         167       1.08 V
+ss_passives_bcs    1.72         1.25         2.4          93.6          184       1.32 V
+=================  ===========  ===========  ===========  ============  ========  ===============
+
+Fall is from OUT rising through VREF to ``cmp_low`` released, and rise the reverse.
+``cmp_low`` is also asserted at every corner after the comparator is disabled with OUT above
+VREF.
+
+Zero-crossing detector
+~~~~~~~~~~~~~~~~~~~~~~
+
+The trim must span -11 to +4.5 mV at LX in steps of about 0.5 mV, and the delay must stay
+within 16 to 30 ns. The threshold is the static trip point from the deck's DC sweep. The
+delay is read on the 60 uV/ns ramp at codes 0, 16 and 31.
+
+=================  ============  ============  ============  ==========  ============
+Corner             Code 0 (mV)   Code 16 (mV)  Code 31 (mV)  Step (mV)   Delay (ns)
+=================  ============  ============  ============  ==========  ============
+tt                 -12.1         -3.2          4.8           0.55        19.2 to 19.9
+ss_cold            -14.6         -5.1          3.6 *         0.59        27.8 to 29.9
+ff_hot             -13.0         -2.7          6.4           0.63        15.8 * to 16.3
+ss_cold_3v3        -9.9 *        -2.8          3.8 *         0.44        20.6 to 22.8
+ff_hot_2v0         -19.4         -5.7          5.8           0.81        21.3 to 30.3 *
+ss_hot             -16.4         -4.9          5.2           0.70        20.6 to 21.3
+ff_cold            -11.2         -2.9          4.6           0.51        19.1 to 19.3
+ff_passives_wcs    -13.9         -4.1          4.7           0.60        17.9 to 18.9
+ss_passives_bcs    -14.5         -4.3          4.5           0.62        21.3 to 23.0
+=================  ============  ============  ============  ==========  ============
+
+Polarity latch
+~~~~~~~~~~~~~~
+
+The latch must decide a 0.3 V swing within 10 ns and give the right polarity at +-20 mV. The
+times are from the strobe edge to ``late`` at VLOGIC/2, the slower of the two polarities.
+
+=================  ================  ================  ===============
+Corner             0.3 V (ns)        20 mV (ns)        Polarity
+=================  ================  ================  ===============
+tt                 5.5               5.9               right
+ss_cold            9.0               9.5               right
+ff_hot             4.1               4.5               right
+ss_cold_3v3        4.8               5.1               right
+ff_hot_2v0         6.4               6.9               right
+ss_hot             5.6               5.9               right
+ff_cold            5.7               6.1               right
+ff_passives_wcs    6.4               6.9               right
+ss_passives_bcs    4.8               5.1               right
+=================  ================  ================  ===============
+
+What fails
+----------
+
+Three findings at the crossings miss their target, and two at the sign-off corners do.
+
+- **Comparator delay at ss_cold_3v3.** The fall delay is 2.57 us against 2.5 us, 0.07 us
+  (3%) over. The worst sign-off figure is 2.32 us at ss_cold. VIN sets it. ss_cold with only
+  VIN at 3.3 V gives 2.57 us, and with only VLOGIC at 1.32 V gives 2.32 us.
+- **Detector trim span at ss_cold_3v3.** Code 0 reaches only -9.9 mV and code 31 only
+  +3.8 mV, 1.1 mV and 0.7 mV short of the span. The step shrinks to 0.44 mV.
+- **Detector delay at ff_hot_2v0, code 0.** The delay is 30.3 ns against 30 ns. Codes 16 and
+  31 give 21.3 and 21.7 ns. At this code the threshold lies 0.6 mV above the -20 mV start of
+  the deck's ramp, about 10 ns after the -0.5 V dead time, so the figure probably includes
+  recovery from the overload and not only the delay of the detector.
+- **Detector span at ss_cold (sign-off).** Code 31 reaches only +3.6 mV, 0.9 mV short. No
+  sign-off row judges the span, so this was not seen before.
+- **Detector delay at ff_hot (sign-off).** Code 16 gives 15.8 ns, 0.2 ns under the 16 ns end
+  of the range.
+
+What drifts
+-----------
+
+- **Detector step at 2.0 V and 70 C.** The span still covers -11 to +4.5 mV, but it widens to
+  -19.4 to +5.8 mV at ff_hot_2v0 (0.81 mV a step, 1.6 times the design step) and to -16.4 to
+  +5.2 mV at ss_hot (0.70 mV). The sign-off corners give 0.55 to 0.63 mV. VIN sets it. ff_hot
+  with only VIN at 2.0 V puts code 0 at -19.8 mV, and with only VLOGIC at 1.08 V at -12.9 mV.
+  The lower codes widen more than the upper ones (0.86 against 0.77 mV a code at
+  ff_hot_2v0).
+- **Enable peak of VIN current.** 62.7 uA at ff_cold against 51.0 uA at ff_hot. It has no
+  limit of its own.
+- **Comparator center and start-up offset.** Over the crossings the center spans 2.4 to
+  4.9 mV and the offset 84.7 to 116.4 mV, against 3.2 to 4.0 mV and 90.6 to 110.9 mV at the
+  sign-off corners.
+
+Note that the detector deck's DC sweep starts at -20 mV. A corner that moved code 0 below it
+would fail its measure and void the whole detector run, and ff_hot_2v0 comes within 0.6 mV.
+
+The other figures hold at every crossing. The lowest reference current is 37.3 nA at
+ss_cold_3v3, above the 34.6 nA of ss_cold. The latch is slowest at ss_cold, a sign-off
+corner, and the crossings stay below 7 ns.
+
+What was not run
+----------------
+
+- The on-time bench (``benches/blocks/ontime.sp``), because the sequencer and the power
+  stage are being rewritten. It is to be run at these corners once they are in.
+- The whole-circuit benches, whose cost is given in the README.
+- Mismatch. Every run is one sample with seed 1.
+- The crossings with VLOGIC at the same end as the sign-off corner, such as ss_cold_3v3 at
+  1.08 V. The runs with one value changed show that the comparator and detector shifts follow
+  VIN, not VLOGIC.
+- The detector with its real bias. Its deck uses an ideal 100 nA source.
