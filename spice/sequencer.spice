@@ -1,59 +1,3 @@
-* SEQ CELLS
-.subckt seq_inv a y vdd gnd wp=2u wn=1u lenp=0.45u lenn=0.45u
-XMP y a vdd vdd sg13_hv_pmos w={wp} l={lenp} ng=1
-XMN y a gnd gnd sg13_hv_nmos w={wn} l={lenn} ng=1
-.ends seq_inv
-
-.subckt seq_nand2 a b y vdd gnd
-XMPA y a vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
-XMPB y b vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
-XMNA y a mid gnd sg13_hv_nmos w=2u l=0.45u ng=1
-XMNB mid b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
-.ends seq_nand2
-
-.subckt seq_nand3 a b c y vdd gnd
-XMPA y a vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
-XMPB y b vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
-XMPC y c vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
-XMNA y a m1 gnd sg13_hv_nmos w=3u l=0.45u ng=1
-XMNB m1 b m2 gnd sg13_hv_nmos w=3u l=0.45u ng=1
-XMNC m2 c gnd gnd sg13_hv_nmos w=3u l=0.45u ng=1
-.ends seq_nand3
-
-.subckt seq_nor2 a b y vdd gnd
-XMPA m1 a vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
-XMPB y b m1 vdd sg13_hv_pmos w=4u l=0.45u ng=1
-XMNA y a gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
-XMNB y b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
-.ends seq_nor2
-
-.subckt seq_nor3 a b c y vdd gnd
-XMPA m1 a vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1
-XMPB m2 b m1 vdd sg13_hv_pmos w=6u l=0.45u ng=1
-XMPC y c m2 vdd sg13_hv_pmos w=6u l=0.45u ng=1
-XMNA y a gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
-XMNB y b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
-XMNC y c gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
-.ends seq_nor3
-
-* set-reset latch, reset and enable-low win over set
-.subckt seq_latch s r enb q vdd gnd
-XG1 r enb qb q vdd gnd seq_nor3
-XG2 s q qb vdd gnd seq_nor2
-C1 q gnd 2f
-C2 qb gnd 2f
-.ends seq_latch
-
-* rising-edge delay, falling edge passes at once; timing cap hangs on c
-.subckt seq_delay in out c pbias vdd gnd wsrc=2u
-XI0 in inb vdd gnd seq_inv
-XMS src pbias vdd vdd sg13_hv_pmos w={wsrc} l=1u ng=1   $ starved pull-up
-XMP c inb src vdd sg13_hv_pmos w=1u l=0.45u ng=1
-XMN c inb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
-XI1 c cb vdd gnd seq_inv wp=1u wn=1u
-XI2 cb out vdd gnd seq_inv
-.ends seq_delay
-
 .subckt sequencer vlogic gnd ibias lx en cmp_low zc cal_mode cal_pulse sw2_off hs_on ls_on zcd_en strobe pulse_done timeout
 
 * BIAS
@@ -61,81 +5,154 @@ XMB ibias ibias vlogic vlogic sg13_hv_pmos w=2u l=1u ng=1   $ 100 nA diode, unit
 XCB vlogic ibias cap_cmim w=7u l=7u                          $ holds bias against kicks
 
 * INPUT INVERSIONS
-XIE en enb vlogic gnd seq_inv
-XIC cal_mode cal_modeb vlogic gnd seq_inv
-XIP cal_pulse cal_pulseb vlogic gnd seq_inv
+XIEP enb en vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
+XIEN enb en gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XIZP zcb zc vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1
+XIZN zcb zc gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
-* START
-XGR cmp_low ready cal_modeb nreg vlogic gnd seq_nand3
-XGC cal_mode arm cal_pulse ncal vlogic gnd seq_nand3
-XGA nreg ncal any vlogic gnd seq_nand2
-XIA any anyb vlogic gnd seq_inv
-XGO anyb p go vlogic gnd seq_nor2
+* PULSE STATE
+* Two state nodes step through a Gray code, one change at each step: idle (vn high, u low),
+* phase A (vn low), phase B (vn low, u high), then SW2 opening (u high) until sw2_off.
+* Each node is driven only while its set or reset term is true and a weak inverter holds it
+* otherwise. The set and reset terms of a node never overlap.
 
-* PHASE A
-XLA go b enb a vlogic gnd seq_latch
-XIAB a ab vlogic gnd seq_inv
-XIAO ab hs_on vlogic gnd seq_inv wp=4u wn=2u
+* start: vn falls on a request once the wait has passed, or on an armed calibration pulse
+XGR1 vn cmp_low gr gnd sg13_hv_nmos w=2u l=0.45u ng=1
+XGR2 gr ready gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+XGC1 vn cal_pulse gc gnd sg13_hv_nmos w=2u l=0.45u ng=1
+XGC2 gc arm gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+* end of phase B: detector after the blanking, the timeout, or en low
+XVB vz blankb vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1
+XVZ vn zcb vz vlogic sg13_hv_pmos w=2u l=0.45u ng=1
+XVT vn tmob vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1    $ weaker than XFS, so the flag is set first
+XVE vn en vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1
+XVFP v vn vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
+XVFN v vn gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XVKP vn v vlogic vlogic sg13_hv_pmos w=0.3u l=2u ng=1     $ weak hold
+XVKN vn v gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1           $ weak hold
+
+* u rises at the on-time trip and falls once SW2 is off after phase B
+XUS u xb vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1
+XUR1 u vn ur gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XUR2 ur sw2_off gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XUE u enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XUFP ub u vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
+XUFN ub u gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XUKP u ub vlogic vlogic sg13_hv_pmos w=0.3u l=2u ng=1     $ weak hold
+XUKN u ub gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1           $ weak hold
+
+* OUTPUTS
+* The order in each stack keeps its middle node from floating at a rail while a gate moves.
+XHP1 h1 u vlogic vlogic sg13_hv_pmos w=4u l=0.45u ng=1      $ hs_on = not vn and not u
+XHP2 hs_on vn h1 vlogic sg13_hv_pmos w=4u l=0.45u ng=1
+XHN1 hs_on vn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XHN2 hs_on u gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XLP1 l1 vn vlogic vlogic sg13_hv_pmos w=4u l=0.45u ng=1     $ ls_on = not vn and u
+XLP2 ls_on ub l1 vlogic sg13_hv_pmos w=4u l=0.45u ng=1
+XLN1 ls_on vn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XLN2 ls_on ub gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XZP1 zcd_en ub vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1 $ zcd_en = not vn or u
+XZP2 zcd_en vn vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1
+XZN1 zcd_en ub z1 gnd sg13_hv_nmos w=2u l=0.45u ng=1
+XZN2 z1 vn gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+XDP1 d1 enb vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1    $ pulse_done = idle and en
+XDP2 pulse_done zcd_en d1 vlogic sg13_hv_pmos w=2u l=0.45u ng=1
+XDN1 pulse_done zcd_en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XDN2 pulse_done enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
 * ON-TIME RAMP
 * The resistor stays tied to LX, so it loads OUT by 1.2 uA in phase C.
 * rppd is used for its 10% spread and flat temperature curve, and its length is held down because its distributed capacitance slows the ramp.
+* X is free in phase B, where it follows LX toward ground, so the trip cannot race the hold.
 XRT lx x gnd rppd w=0.5u l=973u                         $ 500 kohm
 XCT x gnd cap_cmim w=17u l=17u                          $ sets the on-time
-XMR x ab gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1         $ holds X low outside phase A
-XIX x xb vlogic gnd seq_inv wp=4u wn=0.5u lenn=2u       $ trips near 0.65 V
-XIX2 xb xhi vlogic gnd seq_inv
+XMR x vn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1         $ holds X low outside phases A and B
+XIXP xb x vlogic vlogic sg13_hv_pmos w=4u l=0.45u ng=1  $ trips near 0.65 V
+XIXN xb x gnd gnd sg13_hv_nmos w=0.5u l=2u ng=1
 
-* PHASE B
-XLB xhi bend enb b vlogic gnd seq_latch
-XIBB b bb vlogic gnd seq_inv
-XIBO bb ls_on vlogic gnd seq_inv wp=4u wn=2u
-XDBL b blank blank_c ibias vlogic gnd seq_delay wsrc=10u
-XCBL vlogic blank_c vlogic vlogic sg13_hv_pmos w=2u l=2u ng=1   $ 30 ns blanking cap
-XGZ zc blank zcb vlogic gnd seq_nand2
-XDTO b tmo tmo_c ibias vlogic gnd seq_delay wsrc=1u
-XCTO tmo_c gnd cap_cmim w=13.5u l=13.5u                 $ 3 us timeout
-XITO tmo tmob vlogic gnd seq_inv
-XGE zcb tmob bend vlogic gnd seq_nand2
-
-* PULSE IN PROGRESS
-XLP a done enb p vlogic gnd seq_latch
-XIPB p pb vlogic gnd seq_inv
-XIPO pb zcd_en vlogic gnd seq_inv wp=4u wn=2u
-
-* PULSE DONE
-XGD1 p sw2_off pd_n vlogic gnd seq_nand2
-XGD2 pd_n a b done_set vlogic gnd seq_nor3
-XLD done_set a enb done vlogic gnd seq_latch
-XIDB done doneb vlogic gnd seq_inv
-XIDO doneb pulse_done vlogic gnd seq_inv wp=4u wn=2u
-
-* STROBE
-XDS1 done s5 s5_c ibias vlogic gnd seq_delay wsrc=25u
-XDS2 done s15 s15_c ibias vlogic gnd seq_delay wsrc=12u
-XCS2 vlogic s15_c vlogic vlogic sg13_hv_pmos w=2u l=1u ng=1   $ strobe end
-XIS s5 s5b vlogic gnd seq_inv
-XGS s5b s15 strobe vlogic gnd seq_nor2
+* BLANKING AND TIMEOUT
+* Both ramps are fed from ls_on, so they draw nothing outside phase B.
+XBS cb ibias ls_on vlogic sg13_hv_pmos w=10u l=1u ng=1   $ 500 nA
+XBR cb ub gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XCBL cb gnd cap_cmim w=3u l=3u                          $ 40 ns blanking with the drain of XBS
+XBIP blankb cb vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
+XBIN blankb cb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XTS ct ibias ls_on vlogic sg13_hv_pmos w=1u l=1u ng=1    $ 50 nA
+XTR ct ub gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XCTO ct gnd cap_cmim w=13.5u l=13.5u                    $ 3 us timeout
+XTIP tmob ct vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
+XTIN tmob ct gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * WAIT
-XDW done wait wait_c ibias vlogic gnd seq_delay wsrc=4.2u
-XCW wait_c gnd cap_cmim w=7u l=7u                       $ 250 ns wait
-XIW wait waitb vlogic gnd seq_inv
-XGW done waitb ready vlogic gnd seq_nand2
+* The ramp is fed from pulse_done and cleared during a pulse, in calibration and while en is low.
+XWS cw ibias pulse_done vlogic sg13_hv_pmos w=4.2u l=1u ng=1 $ 210 nA
+XWR1 cw zcd_en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XWR2 cw enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XWR3 cw cal_mode gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XCW cw gnd cap_cmim w=7u l=7u                           $ 250 ns wait
+XWIP waitb cw vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
+XWIN waitb cw gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XWOP ready waitb vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1
+XWON ready waitb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+
+* STROBE
+* Two ramps from pulse_done, one to open the strobe and a slower one to close it. They are not
+* starved from the bias, to keep their nodes small, and each draws about 1 uA for a few ns.
+XSS1 cs1 gnd pulse_done vlogic sg13_hv_pmos w=0.5u l=1.3u ng=1  $ strobe start
+XSR1 cs1 zcd_en gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XSS2 cs2 gnd pulse_done vlogic sg13_hv_pmos w=0.5u l=4.5u ng=1  $ strobe end
+XSR2 cs2 zcd_en gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XSLP sl cs1 vlogic vlogic sg13_hv_pmos w=0.5u l=1u ng=1
+XSLN sl cs1 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XSHP sh cs2 vlogic vlogic sg13_hv_pmos w=0.5u l=1u ng=1
+XSHN sh cs2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XSEP se sh vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
+XSEN se sh gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XSP1 s1 se vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1  $ strobe = not sl and not se
+XSP2 strobe sl s1 vlogic sg13_hv_pmos w=2u l=0.45u ng=1
+XSN1 strobe sl gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XSN2 strobe se gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
 * TIMEOUT FLAG
-XLT tmo a enb tflag vlogic gnd seq_latch
-XITB tflag tflagb vlogic gnd seq_inv
-XITF tflagb timeout vlogic gnd seq_inv wp=4u wn=2u
+* Set by tmob together with the end of phase B, so a slow ramp cannot end the phase without the
+* flag. Cleared by the next phase A or by en low.
+XFS tf tmob vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1  $ wins over XFA once vn rises
+XFA tf v gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XFE tf enb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XFIP tfb tf vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
+XFIN tfb tf gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XFKP tf tfb vlogic vlogic sg13_hv_pmos w=0.3u l=2u ng=1   $ weak hold
+XFKN tf tfb gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1         $ weak hold
+XFOP timeout tfb vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1
+XFON timeout tfb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
 * CALIBRATION ARM
-XLR cal_pulseb a enb arm vlogic gnd seq_latch
+* arm follows qa while cal_pulse is low between calibration pulses and is cleared when a pulse
+* starts. It floats only from the rise of cal_pulse to the pulse start, and low for the rest of
+* that clock, which leakage cannot upset.
+XAQP1 q pulse_done vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1   $ q = not (idle and cal_mode)
+XAQP2 q cal_mode vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
+XAQN1 q pulse_done aq gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XAQN2 aq cal_mode gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XAIP qa q vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
+XAIN qa q gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XAS arm cal_pulse qa vlogic sg13_hv_pmos w=1u l=0.45u ng=1        $ passes qa, no stack node
+XAR arm q gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
 * WIRE LOADS
 C1 x gnd 3f
-C2 a gnd 5f
-C3 b gnd 5f
-C4 p gnd 5f
-C5 done gnd 5f
-C6 ibias gnd 10f
+C2 vn gnd 5f
+C3 u gnd 3f
+C4 arm gnd 3f
+C5 ibias gnd 10f
+C6 gr gnd 2f
+C7 gc gnd 2f
+C8 vz gnd 2f
+C9 ur gnd 2f
+C10 h1 gnd 2f
+C11 l1 gnd 2f
+C12 z1 gnd 2f
+C13 d1 gnd 2f
+C14 s1 gnd 2f
+C15 aq gnd 2f
 .ends sequencer

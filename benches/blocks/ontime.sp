@@ -1,13 +1,15 @@
-on-time generator: inductor peak current of regulation pulses, sequencer and power stage with the real bias and detector
+on-time generator: inductor peak current of a burst of regulation pulses, sequencer and power stage with the real bias and detector
 * SUPPLIES
-Vin vin 0 {vdd}
-Vlog vlogic 0 {vlogic}
+* Both rails ramp up from zero, so the operating point is that of the unpowered circuit.
+Vin vin 0 pwl(0 0 0.5u {vdd})
+Vlog vlogic 0 pwl(0 0 0.5u {vlogic})
 
 * STIMULI
-* the sequencer is released once the bias has settled, as the logic's run output does
-Ven en_s 0 pwl(0 0 1u 0 1.002u {vlogic})
-Vrun run_s 0 pwl(0 0 5u 0 5.002u {vlogic})
-Vcmp cmp_s 0 pwl(0 {vlogic} 7u {vlogic} 7.002u 0)
+* EN rises once the rails are up, run releases the sequencer once the bias has settled, and the
+* comparator then asks for a burst of pulses, as in regulation.
+Ven en_s 0 pwl(0 0 0.6u 0 0.602u {vlogic})
+Vrun run_s 0 pwl(0 0 3.0u 0 3.002u {vlogic})
+Vcmp cmp_s 0 pwl(0 0 3.3u 0 3.302u {vlogic} 5.4u {vlogic} 5.402u 0)
 Rin1 en_s en 1k
 Rin6 run_s run 1k
 * driver outputs and wires: without them each 1 kohm source sees only gate capacitance
@@ -31,27 +33,72 @@ XSQ vlogic 0 ibias_seq lx run cmp_low zc cal_mode cal_pulse sw2_off hs_on ls_on 
 XPS vin vlogic 0 lx out en hs_on ls_on sw2_off power_stage
 XPcmp ibias_cmp ibias_cmp vin vin sg13_hv_pmos w=2u l=4u
 
-* INDUCTOR, OUTPUT AND LOADS
+* INDUCTOR AND OUTPUT
+* OUT is held at VREF by a source, because a pulse moves it by a few millivolts only. A
+* capacitor with an initial condition starts near 0 V wherever the operating point fails and
+* ngspice falls back to a transient start, which raises the first peak by 40% at 2.0 V.
 L1 lx nl 100u
 Rdcr nl nm 4
 Vil nm out 0
-Cout out 0 100n
-Rload out 0 6.5k
+Vout out 0 0.6
 Clx lx 0 1p
 Cstb strobe 0 5f
 Cdone pulse_done 0 5f
 Ctmo timeout 0 5f
 Cok bias_ok 0 5f
-.ic v(out)=0.6
 
 .options method=gear reltol=1e-4
-.tran 1n 6u 0 2n
+.tran 1n 6.2u 0 2n
 .control
 run
-* the first pulse after release starts from zero current
-meas tran ipk max i(Vil) from=5u to=5.6u
-let ipk_ma = ipk*1e3
+
+* PEAK OF EACH PULSE
+meas tran ta1 when v(hs_on)=0.5 rise=1 td=3.1u
+meas tran ta2 when v(hs_on)=0.5 rise=2 td=3.1u
+meas tran ta3 when v(hs_on)=0.5 rise=3 td=3.1u
+meas tran tb1 when v(ls_on)=0.5 fall=1 td=3.1u
+meas tran tb2 when v(ls_on)=0.5 fall=2 td=3.1u
+meas tran tb3 when v(ls_on)=0.5 fall=3 td=3.1u
+meas tran ipk1 max i(Vil) from=$&ta1 to=$&tb1
+meas tran ipk2 max i(Vil) from=$&ta2 to=$&tb2
+meas tran ipk3 max i(Vil) from=$&ta3 to=$&tb3
+let ipk_ma = ipk1*1e3
 print ipk_ma
-rusage tranpoints
+let ipk_ma = ipk2*1e3
+print ipk_ma
+let ipk_ma = ipk3*1e3
+print ipk_ma
+
+* TIMING OF THE FIRST PULSE
+meas tran tc1 when v(hs_on)=0.5 fall=1 td=$&ta1
+meas tran tz2 when v(pulse_done)=0.5 rise=1 td=$&tb2
+meas tran tz1 when v(pulse_done)=0.5 rise=1 td=$&tb1
+meas tran ts1 when v(strobe)=0.5 rise=1 td=$&tb1
+meas tran tt1 when v(strobe)=0.5 fall=1 td=$&ts1
+let ton_ns = (tc1 - ta1)*1e9
+let tls_ns = (tb1 - tc1)*1e9
+let tdone_ns = (tz1 - tb1)*1e9
+let strobe_start_ns = (ts1 - tz1)*1e9
+let strobe_end_ns = (tt1 - tz1)*1e9
+let wait_ns = (ta2 - tz1)*1e9
+let wait2_ns = (ta3 - tz2)*1e9
+print ton_ns
+print tls_ns
+print tdone_ns
+print strobe_start_ns
+print strobe_end_ns
+print wait_ns
+print wait2_ns
+
+* TIME POINTS FROM PULSE START TO PULSE DONE
+foreach edge 1 2 3
+  meas tran tpa when v(hs_on)=0.5 rise=$edge td=3.1u
+  meas tran tpz when v(pulse_done)=0.5 rise=1 td=$&tpa
+  let inside = (time ge tpa) * (time le tpz)
+  let pulse_points = mean(inside) * length(time)
+  print pulse_points
+end
+rusage trantime tranpoints
+wrdata ontime.txt i(Vil) v(hs_on) v(ls_on) v(lx) v(zcd_en) v(pulse_done) v(strobe)
 .endc
 .end
