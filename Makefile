@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
 
-.PHONY: all build unit test regulation crossings clean
+.PHONY: all build unit test regulation idle crossings clean
 
 all: regulation
 
@@ -12,10 +12,16 @@ build/cal_ctrl.vvp: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ -s cal_ctrl_cosim $(RTL)
 
-# whole circuit at the typical corner, with a point budget large enough for the whole record
+# whole circuit at the typical corner, every VIN and load of the regulation rows
 regulation: build
-	signoff sim signoff/taubuck.toml regulation --corner tt --at points=1000000
+	signoff sim signoff/taubuck.toml regulation --corner tt
 	$(PYTHON) -m taubuck.cost build/signoff/taubuck.sim.regulation/spec
+
+# idle current over whole no-load pulse periods: about 1 ms of simulation and some hours of CPU
+# (a budget of a million points or more reads as 1e+06, which stop after does not take)
+idle: build
+	signoff sim signoff/taubuck.toml idle --corner tt --at points=999999
+	$(PYTHON) -m taubuck.cost build/signoff/taubuck.sim.idle/spec
 
 # block benches at every crossing corner, logs and figures in build/crossings
 CROSSINGS := benches/crossings.toml

@@ -15,10 +15,12 @@ Vsense_logic vlogic_board vlogic 0
 Vref_src vref_src 0 0.6
 Rref vref_src vref 10k
 Cref vref 0 2p
-* The SoC stops the clock after 80 periods, since the macro uses it only during calibration.
-Vclk clk_src 0 pulse(0 {vlogic} 0.3u 5n 5n 495n 1u 80)
+* The SoC runs CLK from before EN until cal_done. Each deck stops it at the end of the period in
+* which cal_done rises, by setting the pulse count (@vclk[pulse]), since the macro no longer uses it.
+Vclk clk_src 0 pulse(0 {vlogic} 0.3u 5n 5n 495n 1u)
 Rclk clk_src clk 1k
-Ven en_src 0 pwl(0 0 5u 0 5.005u {vlogic})
+* EN follows the supplies by 0.5 us
+Ven en_src 0 pwl(0 0 1.5u 0 1.505u {vlogic})
 Ren en_src en 1k
 * SoC driver outputs and wires, so that each 1 kohm source sees more than gate capacitance
 Cclk clk 0 0.5p
@@ -38,4 +40,4 @@ L1 lx_coil coil_dcr 100u
 Rdcr coil_dcr out 4
 Cout out cout_esr 100n
 Resr cout_esr 0 20m
-.ic v(out)=0.5
+.ic v(out)={precharge}

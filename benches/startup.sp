@@ -1,22 +1,83 @@
 taubuck startup: enable to calibration done from a 0.5 V precharge at 150 uA
 .include spice/taubuck.spice
 .include benches/board.spice
-.param tstop=90u points=20000
+.param precharge=0.5
+.param bursts=1 points=150000 tstop=400u
 
 Iload out 0 150u
 
 * Larger steps lose convergence at the first edge after a quiet stretch, hence the 2 ns cap.
-* The run is bounded by a count of time points, about the 8 CPU minutes a run that the plan
-* allows; make raises the count for the full record.
-.options method=gear reltol=1e-4
+* The run ends once OUT has reached VREF after calibration and the bursts after that are
+* recorded. The point budget only guards against a runaway run.
+* ngspice cuts trtol to 1 once an XSPICE device is present, which nearly doubles the points
+* of each pulse; xtrtol restores the usual truncation tolerance.
+.options method=gear reltol=1e-4 klu xtrtol=7
 .csparam point_budget={points}
+.csparam burst_count={bursts}
+.csparam clock_high={vlogic}
 .tran 1n {tstop} 0 2n
 
 .control
+set saved = ( v(out) v(vref) v(vin) i(vsense_l) v(xdut.hs_on) v(xdut.xpower.g2) v(en) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) )
+
+* BUDGET AND CALIBRATION
+* Stops 1 and 2 come before the saves, so that the stops set below get the numbers that follow
+* the saved vectors.
 stop after $&point_budget
-save v(out) v(vref) v(vin) i(vsense_l) v(xdut.hs_on) v(xdut.xpower.g2) v(en) v(cal_done)
-+ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+stop when v(cal_done) > 0.5
+save $saved
+let next_stop = 3 + $#saved
 run
+
+* OUTPUT BACK AT VREF
+let recording = 0
+if v(cal_done)[length(time)-1] > 0.5
+  let periods = floor((time[length(time)-1] - 0.3e-6)/1e-6) + 1
+  alter @vclk[pulse] = [ 0 $&clock_high 0.3u 5n 5n 495n 1u $&periods ]
+  delete 2
+  stop when v(out) > 0.6
+  resume
+  delete $&next_stop
+  let next_stop = next_stop + 1
+  if v(out)[length(time)-1] > 0.6
+    let last_start = time[length(time)-1]
+    let seen = 0
+    let recording = 1
+  end
+end
+
+* BURSTS AFTER THAT
+* A burst starts with a pulse more than 3 us after the one before it, as the post counts them.
+while recording > 0
+  stop when v(xdut.hs_on) > 0.5
+  resume
+  delete $&next_stop
+  let next_stop = next_stop + 1
+  if v(xdut.hs_on)[length(time)-1] < 0.5
+    let recording = 0
+  else
+    let pulse_start = time[length(time)-1]
+    if pulse_start - last_start > 3e-6
+      let seen = seen + 1
+    end
+    let last_start = pulse_start
+    if seen < burst_count
+      stop when v(xdut.hs_on) < 0.5
+      resume
+      delete $&next_stop
+      let next_stop = next_stop + 1
+      if v(xdut.hs_on)[length(time)-1] > 0.5
+        let recording = 0
+      end
+    else
+      let tail = pulse_start + 2e-6
+      stop when time > $&tail
+      resume
+      let recording = 0
+    end
+  end
+end
+
 rusage trantime tranpoints
 let out = v(out)
 let vref = v(vref)

@@ -55,14 +55,15 @@ def window(time, signal, start, end):
     return time[inside], signal[inside]
 
 
-def valleys(time, out, burst_starts, after, lead=2e-6):
+def valleys(time, out, burst_starts, after, lead=2e-6, not_before=None):
     """Lowest output just before each burst: the minimum over lead seconds before it and the
-    first part of the burst, for bursts after a time."""
+    first part of the burst, for bursts after a time. No window opens before not_before."""
     found = []
     for start in np.asarray(burst_starts, dtype=float):
         if start < after:
             continue
-        _, part = window(time, out, start - lead, start + lead / 4)
+        opening = start - lead if not_before is None else max(start - lead, not_before)
+        _, part = window(time, out, opening, start + lead / 4)
         found.append(part.min())
     return np.array(found)
 

@@ -17,7 +17,6 @@ SWITCH_ON = 0.5           # gate overdrive (V) from which a switch counts as on
 LOGIC_THRESHOLD = 0.5     # V, below half of the lowest VLOGIC (1.08 V)
 BURST_GAP = 3e-6          # pulses closer than this belong to one burst
 OUTPUT_CAPACITANCE = 100e-9
-IDLE_SPAN = 50e-6         # the idle current is averaged over this span
 
 
 def events(waves):
@@ -61,38 +60,66 @@ def regulation(waves):
 
 
 def startup(waves):
+    """Valleys are those of the comparator-led bursts once OUT has first come back to VREF after
+    calibration, since OUT is still rising from calibration before that."""
     time = waves["time"]
-    t_enable, t_done, _, sw2_off = events(waves)
+    t_enable, t_done, starts, sw2_off = events(waves)
     emit("calibrated_us", 1e6 * (t_done - t_enable))
+    bits = [waves[f"trim{bit}"][-1] > LOGIC_THRESHOLD for bit in range(5)]
+    emit("trim_code", sum(int(value) << bit for bit, value in enumerate(bits)))
     after = sw2_off[sw2_off > t_done]
     if after.size == 0:
         raise measure.MeasureError("no pulse after calibration")
     emit("izcd_ua", 1e6 * measure.current_at(time, waves["il"], after))
     vref = np.mean(waves["vref"])
-    emit("valley_error_mv", 1e3 * (np.min(waves["out"][time > after[0]]) - vref))
-    bits = [waves[f"trim{bit}"][-1] > LOGIC_THRESHOLD for bit in range(5)]
-    emit("trim_code", sum(int(value) << bit for bit, value in enumerate(bits)))
+    settled = time > t_done
+    reached = measure.crossings(time[settled], waves["out"][settled], vref, "rise")
+    if reached.size == 0:
+        raise measure.MeasureError(f"OUT does not reach VREF after calibration; the run ends at {1e6 * time[-1]:.1f} us")
+    burst_starts = measure.bursts(starts, BURST_GAP)
+    led = burst_starts[burst_starts > reached[0]]
+    if led.size == 0:
+        raise measure.MeasureError("no comparator-led burst after OUT has reached VREF")
+    emit("valley_error_mv", 1e3 * (measure.valleys(time, waves["out"], led, reached[0], not_before=reached[0]) - vref))
 
 
 def idle(waves):
-    """The load is taken off at the first comparator-led pulse after calibration."""
+    """The load is taken off at the first pulse after calibration. The current is averaged over
+    whole no-load pulse periods, from the first no-load burst to the last one recorded."""
     time = waves["time"]
     _, t_done, starts, _ = events(waves)
     after = starts[starts > t_done]
     if after.size == 0:
         raise measure.MeasureError("no pulse after calibration")
-    t_free = after[0]
-    if time[-1] < t_free + IDLE_SPAN:
-        raise measure.MeasureError(f"the run ends {1e6 * (t_free + IDLE_SPAN - time[-1]):.1f} us too early")
-    emit("iq_ua", 1e6 * measure.mean_over(time, waves["iin"], t_free, t_free + IDLE_SPAN))
+    burst_starts = measure.bursts(starts, BURST_GAP)
+    free = burst_starts[burst_starts > after[0]]
+    if free.size < 2:
+        raise measure.MeasureError(f"{free.size} no-load bursts where two are needed for a whole period; "
+                                   f"the run ends at {1e6 * time[-1]:.1f} us")
+    emit("iq_ua", 1e6 * measure.mean_over(time, waves["iin"], free[0], free[-1]))
+    emit("idle_periods", free.size - 1)
 
 
-BENCHES = {"regulation": regulation, "startup": startup, "idle": idle}
+def en_drop(waves):
+    """Both switches must be off at once after EN falls, and OUT must stay low."""
+    time = waves["time"]
+    t_drop = measure.first_crossing(time, waves["en"], LOGIC_THRESHOLD, "fall", "en")
+    if time[-1] < t_drop + 1e-6:
+        raise measure.MeasureError(f"the run ends {1e9 * (time[-1] - t_drop):.0f} ns after EN falls; 1 us is needed")
+    after = time >= t_drop
+    on = (waves["vin"] - waves["sw1g"] > SWITCH_ON) | (waves["sw2g"] > SWITCH_ON)
+    still_on = time[after & on]
+    emit("en_off_ns", 1e9 * (still_on.max() - t_drop) if still_on.size else 0.0)
+    emit("out_peak_v", waves["out"][after].max())
+
+
+BENCHES = {"regulation": regulation, "startup": startup, "idle": idle, "en_drop": en_drop}
 REQUIRED = {
     "regulation": ("out", "vref", "vin", "pin", "pout", "il", "hs", "sw1g", "sw2g", "en", "done"),
     "startup": ("out", "vref", "vin", "il", "hs", "sw2g", "en", "done",
                 "trim0", "trim1", "trim2", "trim3", "trim4"),
     "idle": ("iin", "hs", "sw2g", "vin", "en", "done"),
+    "en_drop": ("out", "vin", "en", "sw1g", "sw2g"),
 }
 
 

@@ -115,21 +115,94 @@ def test_run_with_too_few_bursts_fails(tmp_path, capsys):
     assert "bursts after calibration" in capsys.readouterr().err
 
 
-def test_idle_averages_fifty_microseconds_after_the_first_pulse(tmp_path, capsys):
-    # 3 uA until the first pulse after calibration (20 us), 1 uA for 50 us, then 9 uA
-    path = rewrite(converter(tmp_path / "w.txt"),
-                   iin=lambda time: np.where(time < 20e-6, 3e-6, np.where(time < 70e-6, 1e-6, 9e-6)))
+def test_idle_averages_whole_no_load_periods(tmp_path, capsys):
+    # 3 uA up to the first no-load burst (40 us), then 1 uA with 20 us more for 1 us at each
+    # burst: 1.95 uA over whole periods, and a window that began or ended mid-period would not
+    # give it
+    def iin(time):
+        spike = np.isin(np.floor(time / PERIOD), [2, 3, 4, 5]) & (time % PERIOD < 1e-6)
+        return np.where(time < 40e-6, 3e-6, 1e-6 + 19e-6 * spike)
+
+    path = rewrite(converter(tmp_path / "w.txt"), iin=iin)
     assert post.main(["post", "idle", str(path)]) == 0
-    assert figures(capsys)["iq_ua"] == pytest.approx([1.0], abs=0.02)
+    found = figures(capsys)
+    assert found["iq_ua"] == pytest.approx([1.95], abs=0.02)
+    assert found["idle_periods"] == [4.0]
 
 
 def test_idle_run_too_short_fails(tmp_path, capsys):
     path = rewrite(converter(tmp_path / "w.txt"), end=60e-6, iin=lambda time: np.full(len(time), 1e-6))
     assert post.main(["post", "idle", str(path)]) == 1
-    assert "too early" in capsys.readouterr().err
+    assert "1 no-load bursts where two are needed" in capsys.readouterr().err
+
+
+def test_startup_valley_waits_for_vref(tmp_path, capsys):
+    # OUT rises from 0.55 V after calibration and reaches VREF at 28 us, then regulates with
+    # valleys 4 mV under VREF; the lowest OUT after calibration is 50 mV under
+    path = converter(tmp_path / "w.txt")
+    data = np.loadtxt(path, skiprows=1)
+    names = path.read_text().splitlines()[0].split()
+    time = data[:, 0]
+    ramp = 0.55 + 0.05 * np.clip((time - 15e-6) / 13e-6, 0, None)
+    cycle = ((time - 40e-6) % PERIOD) / PERIOD
+    regulated = np.where(cycle < 0.15, 0.596 + 0.2 * cycle, 0.626 - 0.03 * (cycle - 0.15) / 0.85)
+    out = np.where(time < 15e-6, 0.5, np.where(time < 32e-6, np.minimum(ramp, 0.61), np.where(time < 40e-6, 0.61 - 1.75e3 * (time - 32e-6), regulated)))
+    data[:, names.index("out")] = out
+    np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.9e")
+    assert post.main(["post", "startup", str(path)]) == 0
+    valleys = figures(capsys)["valley_error_mv"]
+    assert len(valleys) == 5
+    assert valleys == pytest.approx([-4.0] * 5, abs=0.3)
+
+
+def test_startup_without_return_to_vref_fails(tmp_path, capsys):
+    path = converter(tmp_path / "w.txt")
+    data = np.loadtxt(path, skiprows=1)
+    names = path.read_text().splitlines()[0].split()
+    data[:, names.index("out")] = 0.55
+    np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.9e")
+    assert post.main(["post", "startup", str(path)]) == 1
+    assert "OUT does not reach VREF" in capsys.readouterr().err
 
 
 def test_run_that_ends_before_calibration_fails(tmp_path, capsys):
     path = rewrite(converter(tmp_path / "w.txt"), end=12e-6)
     assert post.main(["post", "startup", str(path)]) == 1
     assert "cal_done never rises; the run ends at 12.0 us" in capsys.readouterr().err
+
+
+def dropped(path, sw1_off=10.012e-6, sw2_pulse=None, en_falls=True):
+    """EN high from 1 us and low from 10 us, SW1 on until sw1_off, OUT peaking at 0.62 V."""
+    time = np.arange(0, 14e-6, 1e-9)
+    en = np.where((time > 1e-6) & ((time < 10e-6) | (not en_falls)), 1.2, 0.0)
+    sw1g = np.where((time > 9e-6) & (time < sw1_off), 0.0, 3.0)
+    sw2g = np.zeros_like(time)
+    if sw2_pulse is not None:
+        sw2g[(time > sw2_pulse) & (time < sw2_pulse + 10e-9)] = 3.0
+    out = 0.6 + 0.02 * np.exp(-((time - 10.2e-6) / 0.1e-6) ** 2)
+    columns = {"time": time, "out": out, "vin": np.full_like(time, 3.0), "en": en, "sw1g": sw1g, "sw2g": sw2g}
+    np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns), comments="", fmt="%.9e")
+    return path
+
+
+def test_en_drop_figures(tmp_path, capsys):
+    assert post.main(["post", "en_drop", str(dropped(tmp_path / "w.txt"))]) == 0
+    found = figures(capsys)
+    assert found["en_off_ns"] == pytest.approx([12.0], abs=1.5)
+    assert found["out_peak_v"] == pytest.approx([0.62], abs=1e-3)
+
+
+def test_en_drop_catches_a_late_turn_on(tmp_path, capsys):
+    # SW2 on again 2 us after EN fell: the figure is the last moment a switch was on
+    assert post.main(["post", "en_drop", str(dropped(tmp_path / "w.txt", sw2_pulse=12e-6))]) == 0
+    assert figures(capsys)["en_off_ns"] == pytest.approx([2010.0], abs=1.5)
+
+
+def test_en_drop_switch_already_off(tmp_path, capsys):
+    assert post.main(["post", "en_drop", str(dropped(tmp_path / "w.txt", sw1_off=9.5e-6))]) == 0
+    assert figures(capsys)["en_off_ns"] == [0.0]
+
+
+def test_en_drop_without_a_drop_fails(tmp_path, capsys):
+    assert post.main(["post", "en_drop", str(dropped(tmp_path / "w.txt", en_falls=False))]) == 1
+    assert "en never crosses" in capsys.readouterr().err
