@@ -46,8 +46,8 @@ Runs
 run at a time, through ``signoff sim benches/crossings.toml BENCH --corner CORNER``. It
 writes each log, each ngspice log and a list of all printed figures to ``build/crossings``,
 and ends with the number of runs that failed to complete. The configuration has no
-``[[spec]]`` rows, so signoff judges nothing there. The figures below were held to the
-block targets by hand. All 45 runs completed, and the whole target takes about 3.5 minutes.
+``[[spec]]`` rows, so signoff judges nothing there. The figures below were compared
+with the block targets for this note. All 45 runs completed, and the whole target takes about 3.5 minutes.
 
 To tell VIN from VLOGIC at two findings, we also ran single sign-off corners with one value
 changed, for example ``signoff sim benches/crossings.toml comparator --corner ss_cold --at

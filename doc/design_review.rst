@@ -210,3 +210,83 @@ faults below. The EN path to both switches, the ``cal_pulse`` timing against the
      - The bias block clears ``bias_ok`` while EN is low (device XMK5).
      - Already handled in the circuit. An EN pulse shorter than the bias restart is on the
        pending list as a bench case.
+
+Review of the first cut
+-----------------------
+
+Full-length review runs of the first cut's netlists gave the cases below. They were worked on
+the circuit and its benches, and each has the cover named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Status and cover
+   * - DR20
+     - high
+     - A full regulation record of 110 us takes about 209,000 time points and 24 to 76 CPU
+       minutes, so every whole-circuit run in CI was cut at its budget before calibration
+       started. The points sit at the switching edges of each pulse (about 2,300 a pulse) and
+       under the 2 ns step cap (about 600 a quiet microsecond). Caps above 2 ns, reltol above
+       1e-4 and trapezoidal integration end in "timestep too small" at a pulse edge.
+     - Records no longer than their figures need: each deck stops once its bursts are
+       recorded, EN follows the supplies by 0.5 us, the SoC stops CLK after ``cal_done``, and
+       the regulation bench starts OUT where calibration ends near VREF. The decks restore
+       ngspice's usual ``trtol`` with ``xtrtol=7``, since ngspice cuts it to 1 once an XSPICE
+       device is present, which nearly halves the points of a pulse. The sequencer (193 to 91
+       devices) and the power stage (86 to 55) were redrawn with fewer stages on each path.
+       The 2 ns cap stays, because larger caps still collapse at some pulse edge.
+     - The cost table in the README, from named runs, and every whole-circuit run of CI at the
+       three corners. The full regulation record at tt went from 209,257 points and 76 CPU
+       minutes to 82,290 points and 17 CPU minutes on a shared machine, still above the
+       10-minute target.
+   * - DR21
+     - high
+     - The ``ontime`` bench gives 3.26 and 3.40 mA at ss_cold and 2.64 mA at ff_hot, 3.3 V,
+       while converter pulses peak at 2.21 to 2.44 mA and 1.83 to 2.12 mA there.
+     - The block bench did not represent the converter. At ss_cold its operating point fell
+       back to a transient start, which drops ``.ic``, so OUT began at 0 V and the first pulse
+       saw the whole of VIN, 1.43 times the converter's slope at 2.0 V. At ff_hot the 15 ns
+       blanking let the detector's leftover ``zc`` end phase B at once. The bench now holds OUT
+       at 0.6 V with a source, ramps the rails from zero and judges each pulse of a three-pulse
+       burst, and the new sequencer blanks for 25 ns at ff_hot.
+     - Row ``ontime_peak`` at every corner. The rewritten sequencer gives 1.57 to 2.42 mA, so
+       ss_cold at 3.3 V and ff_hot at 2.0 V stay pending. The rppd and MIM corners move RC by
+       +21% and -19%, which leaves no room for the VIN term, and the OUT-referenced trip of
+       DR16 is the mend.
+   * - DR22
+     - medium
+     - The damping delay loads ``dl_b`` with an NMOS drain junction, which the input edge
+       pulls to -0.7 V every pulse, and power-stage stack nodes reach -0.4 V. Each
+       forward-biased junction sits behind the PSP bulk resistances.
+     - The power stage was redrawn with 55 devices instead of 86. The damping delay is a long
+       PMOS charging a MIM capacitor, reset by pull-downs, and the level shifters are set by
+       ``hs_on`` and ``ls_on`` directly with EN in their stacks. No node of the stage leaves its
+       rails by more than 110 mV at any corner or VIN end (block bench ``pulse_rails``).
+     - Rows ``node_excursion`` and ``node_excursion_high`` on ``pulse_rails``, which read
+       every internal node of the power stage and the sequencer against its own rails. The
+       sequencer still has a strobe ramp at -0.23 to -0.31 V, so both rows stay pending.
+   * - DR23
+     - medium
+     - ``bias_ok`` rises 0.1 to 0.4 us after EN, when the start-up kick ends, not when the
+       reference has settled.
+     - No change. The first calibration pulse cannot fire before the logic has seen
+       ``bias_ok`` through its synchroniser and waited four more clocks, at least 8 us after
+       EN. The ``bias`` block bench at ss_cold gives the comparator's reference within 10% of
+       its final value 4.5 us after EN at 2.0 and 3.3 V, and within 2% 6.9 us after EN at
+       3.3 V.
+     - The calibrated code and ``zcd_current`` at ss_cold in the whole-circuit runs.
+   * - DR24
+     - high
+     - The startup bench took the lowest OUT after the first SW2 turn-off after ``cal_done``,
+       while OUT was still rising from calibration: -31.8 mV at tt, 3.3 V, where the
+       comparator-led bursts that follow sit at -4.1 mV.
+     - The valleys are those of the comparator-led bursts once OUT has first reached VREF
+       after calibration, and no valley window opens before that moment. The bench runs
+       until two such bursts are recorded.
+     - Row ``valley_mismatch``, and the measurement test with a rising output after
+       calibration (``test_startup_valley_waits_for_vref``).

@@ -26,6 +26,15 @@ Time step collapse after quiet stretches
    reltol 1e-4 converges at every edge met so far. The cost is about 500 time points a
    microsecond even where nothing switches.
 
+Twice the time points in every pulse of the whole circuit
+   A pulse of the whole circuit took about 2,300 time points where the same pulse in the
+   ``ontime`` block bench took about 1,300, and ``trtol`` in ``.options`` changed nothing in
+   the whole circuit. ngspice cuts ``trtol`` to 1 as soon as any XSPICE device is present
+   ("Reducing trtol to 1 for xspice 'A' devices" in the log): one ``adc_bridge`` on a quiet
+   node added to the block bench raised its pulse from 1,294 to 2,306 points. The whole-circuit
+   decks now set ``xtrtol=7``, which restores the usual tolerance, and the block bench's pulse
+   is back to 1,294 points with the peak current within 0.03%.
+
 Input nodes with picosecond time constants
    A 1 kohm source into the gate capacitance of a logic input gives a time constant of a few
    picoseconds. The board deck now puts 0.5 pF (driver output and wire) on CLK and EN.
@@ -91,6 +100,14 @@ Bracketed parameters inside ``.control``
    ``let pout`` used ``{iload}``, which ngspice does not expand inside ``.control``, and the
    failed ``let`` took ``wrdata`` with it. The load current now reaches the control section
    through ``.csparam``, as the point budget does.
+
+Stops in the control section
+   The decks now end once the bursts that their figures need are recorded, with ``stop when``
+   and ``resume``. Three traps were met. A ``stop when`` condition is tested at every time
+   point, so it fires again at once after ``resume`` unless it is deleted, and each stop is
+   deleted by its number, which counts the saved vectors too. ``stop at`` did not parse in any
+   form tried, so a stop at a time is written ``stop when time > T``. A point budget of a
+   million or more reads as ``1e+06``, which ``stop after`` does not take.
 
 ``resume`` after the end of a run
    A profiling copy of the startup deck stopped every 10 us and resumed. Once the run had

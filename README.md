@@ -51,49 +51,67 @@ takes EN directly and holds both switches off while it is low.
 
 ## Results
 
-This is the first cut: every block is transistors on sg13_hv devices with estimated wire
-loads, the logic is its RTL co-simulated in ngspice, and nothing is drawn yet, so every figure
-is from the schematic. The limits are the specification's.
+Every block is transistors on sg13_hv devices with estimated wire loads, the logic is its RTL
+co-simulated in ngspice, and nothing is drawn yet, so every figure is from the schematic. The
+limits are the specification's. The corners are those of `signoff/corners.toml`.
 
-| Figure | Limit | Result | Run |
+The tt figures below come from development runs of the whole circuit on this tree's netlists
+(runs D, one thread each on a shared machine, the decks as committed except for the points
+noted). Every corner is in the CI run's sign-off report.
+
+| Figure | Limit | Result at tt | Run |
 |---|---|---|---|
+| Output valley before each burst, 6.5 kohm | VREF +-20 mV | -2.8 to -3.0 mV at 3.0 V; -3.2 mV at 2.0 V; -2.9 to -3.0 mV at 3.3 V | schematic, runs D1 to D3 |
+| Ripple, 6.5 kohm | at most 45 mV | 6.5 mV at 3.0 V; 8.2 mV at 2.0 V; 6.6 mV at 3.3 V | schematic, runs D1 to D3 |
+| Inductor current at SW2 turn-off after calibration | -90 to +150 uA | +59 to +70 uA at 3.0 V; +15 to +27 uA at 2.0 V; +32 to +43 uA at 3.3 V | schematic, runs D1 to D3 |
+| Efficiency into 6.5 kohm, VIN and VLOGIC power | at least 60% | 71.2% at 3.0 V; 83.8% at 2.0 V; 67.2% at 3.3 V | schematic, runs D1 to D3 |
+| SW1 and SW2 on together | none | 0 ns | schematic, runs D1 to D3 |
+| Enable to `cal_done`, 0.5 V precharge, 150 uA | at most 50 us | 35.8 us at 2.0 V (code 21); 36.8 us at 3.3 V (code 19) | schematic, runs D4 and D5 |
+| Valley of the first bursts once OUT is back at VREF, 150 uA | VREF +-20 mV | -4.2 to -4.3 mV at 2.0 V; -4.0 to -4.2 mV at 3.3 V | schematic, runs D4 and D5 |
 | Bias reference current after a VIN ramp (1 us and 1 ms) | at least 25 nA | 34.6 nA (ss_cold) to 97.0 nA (ff_hot) | schematic, `signoff sim signoff/taubuck.toml bias_startup`, all corners |
-| Inductor peak of the first pulse, on-time generator | 2 mA +-20% | 1.76 mA (2.0 V) and 2.11 mA (3.3 V) at tt; 3.26 and 3.40 mA at ss_cold; 2.64 mA at ff_hot 3.3 V | schematic, `signoff sim signoff/taubuck.toml ontime`, all corners |
-| Enable to `cal_done`, 0.5 V precharge, 6.5 kohm, VIN 3.0 V | at most 50 us | 33.3 us (EN at 5.0 us, `cal_done` at 38.3 us) | schematic, full-length regulation run at tt (run A below) |
-| Calibration search | five decisions, majority of five | 15 pulses, three agreeing votes a bit, codes 16, 24, 20, 18, 19, final code 19 | schematic, run A |
-| Output before each burst in regulation, 6.5 kohm | VREF +-20 mV | about 0.597 to 0.598 V, estimated from LX while the damping switch holds it at OUT | schematic, run A |
+| Inductor peak of the pulses of a three-pulse burst, on-time generator | 2 mA +-20% | 1.65 mA (2.0 V) and 1.92 to 1.97 mA (3.3 V) at tt; 2.05 and 2.42 mA at ss_cold; 1.57 to 1.62 and 1.74 to 1.90 mA at ff_hot | schematic, `signoff sim signoff/taubuck.toml ontime`, each corner |
+| Lowest and highest internal node of the power stage over a pulse | within 150 mV of its rails | -107 to +54 mV at every corner and VIN end | schematic, `signoff sim signoff/taubuck.toml pulse_rails`, each corner |
 
-The whole-circuit rows of sign-off are open. Each whole-circuit run in CI is bounded at
-20,000 time points, about the 8 CPU minutes a run that the plan allows, and that budget ends
-near 16 us, before calibration starts. `make` runs the regulation bench at tt with the budget
-raised. The open items and their reasons are in `signoff/pending`.
+Runs D: D1 is the regulation bench at 3.0 V with `xtrtol=7`; D2 and D3 are the same bench at
+2.0 and 3.3 V, and D4 and D5 the startup bench at 2.0 and 3.3 V, with `xtrtol=3`. All five
+started OUT at 0.53 V (regulation) or 0.5 V (startup) and recorded two bursts more than the
+committed decks do. The `xtrtol=3` runs gave the same figures as `xtrtol=7` at 3.0 V to three
+digits.
+
+The figures of every row at every corner, and the rows still open with their reasons, are in
+the sign-off report of the CI run (`build/signoff/taubuck/report.json` and
+`build/signoff/taubuck/spec/table.md`) and in `signoff/pending`.
 
 ## Simulation cost
 
-We ran the regulation bench once at full length at tt (VIN 3.0 V, 6.5 kohm), outside
-sign-off and with the point budget lifted, on one thread while other runs shared the machine
-(run A). The sequence in its waveforms is as planned: `bias_ok` rises 0.1 us after EN,
-`run` releases the sequencer at 13.3 us, soft start ends and `cal_mode` rises at 20.3 us, and
-the five SAR decisions end with `cal_done` at 38.3 us. Regulation then runs in bursts of two
-pulses every 9.0 us, and LX settles onto OUT within 1 us of each burst. The run's own
-waveform table was not written, because a `let` line in the deck used a bracketed parameter
-inside `.control` (mended since), so its valley, ripple, detector current, efficiency and
-shoot-through figures were not measured. A full-length startup run at 150 uA was lost when
-a profiling copy of its deck restarted after its last stop (see the design failures).
+A whole-circuit run starts from a precharged output, enables the macro 0.5 us after the
+supplies, calibrates, and ends once the bursts that its figures need are recorded. The SoC
+stops CLK at the end of the period in which `cal_done` rises. A point budget in each deck only
+guards against a runaway run. `python3 -m taubuck.cost FOLDER` gives each run's CPU time, its
+time points, and how many fall inside each pulse and in each quiet microsecond.
 
-| Run | Simulated | Time points | Points a us | CPU minutes |
-|---|---|---|---|---|
-| run A, regulation at tt, 6.5 kohm, full length | 110 us | 209,257 | 1,900 (3,000 to 4,100 during calibration, 1,100 to 1,300 in regulation) | 76.4 |
-| each whole-circuit run of an earlier CI run, cut at a budget of 30,000 points | 18 to 20 us | 37,600 to 38,900 counted | about 2,000 | 10 to 16 |
-| `ontime` block bench, 6 us | 6 us | about 10,000 | about 1,700 | about 3 |
+| Run | Simulated | Points (with rejected) | Pulses | Points a pulse | Points a quiet us | CPU minutes |
+|---|---|---|---|---|---|---|
+| first cut, regulation at tt, 3.0 V, 110 us (run A) | 110 us | 209,257 | 44 | about 2,560 | about 625 | 76.4 |
+| D1, regulation at tt, 3.0 V, `xtrtol=7` | 78 us | 82,290 | 39 | 1,041 | 553 | 16.8 |
+| D2, regulation at tt, 2.0 V, `xtrtol=3` | 83 us | 108,099 | 45 | 1,272 | 571 | 21.9 |
+| D3, regulation at tt, 3.3 V, `xtrtol=3` | 78 us | 97,789 | 38 | 1,317 | 572 | 19.7 |
+| D4, startup at tt, 2.0 V, `xtrtol=3` | 78 us | 127,050 | 61 | 1,267 | 608 | 27.4 |
+| D5, startup at tt, 3.3 V, `xtrtol=3` | 75 us | 118,300 | 54 | 1,304 | 605 | 24.0 |
 
-Each time point costs 17 to 22 ms with about 600 PSP devices, and the 2 ns step cap alone gives
-500 points a microsecond. A whole-circuit run therefore costs about ten times the 8 CPU
-minutes that the plan allows, and the corners cannot be closed in CI until the simulation
-cost comes down. The earlier CI run (`.ci/run` on a clean clone, budget 30,000 points, with
-two full-length runs sharing the 8 cores) was stopped after 77 minutes, with the idle run still
-going: its deck resumed past the budget, which is mended. The budget is now 20,000 points.
-`.ci/run` has not been run whole on the final tree.
+The CPU minutes of runs D were taken with eight to twelve simulations sharing the 8 cores,
+and a time point cost 12 to 13 ms there. The startup bench is the longest record, because from
+the 0.5 V precharge at 150 uA it needs about 26 pulses before `cal_done` and about 20 more to
+bring OUT back to VREF before its valleys can be read.
+
+Inside a pulse the points gather at the switching edges, and between pulses the 2 ns step
+cap sets about 500 points a microsecond. Caps above 2 ns, looser tolerances and trapezoidal
+integration all end in "timestep too small" at some pulse edge. Three changes brought a run
+down to about a third of its first cost. The decks stop once their figures are recorded
+instead of running a fixed 110 to 170 us. The sequencer (193 to 91 devices) and the power
+stage (86 to 55) were redrawn with fewer stages on each path and no node far outside its
+rails. ngspice cuts `trtol` to 1 whenever an XSPICE device is present, and the decks now set
+`xtrtol=7` to restore the usual value, which nearly halves the points of each pulse.
 
 ## Tools
 
@@ -109,8 +127,10 @@ The project needs these tools, all installed on the project's machines:
 ## Use
 
 ```
-make          # builds the logic and runs the whole circuit at the typical corner
-make test     # unit tests, then signoff run on each configuration in signoff/
+make            # builds the logic and runs the regulation bench at the typical corner
+make test       # unit tests, then signoff run on each configuration in signoff/
+make crossings  # block benches at the crossings of the ranges, outside CI (doc/crossings.rst)
+make idle       # idle current over whole no-load pulse periods, some hours of CPU
 ```
 
 `.ci/run` installs what these commands need and runs `make test`. The figures not met yet,
@@ -123,8 +143,8 @@ prints.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top level `taubuck.spice` |
 | `rtl/` | `cal_ctrl.sv`, the calibration logic |
-| `benches/` | whole-circuit decks, the bias start-up deck, the board around the macro, block decks in `blocks/` |
-| `taubuck/` | measurement code called by the benches (`python3 -m taubuck.post BENCH`) |
+| `benches/` | whole-circuit decks, the bias start-up deck, the board around the macro, block decks in `blocks/`, and the crossing corners (`crossings.toml`) |
+| `taubuck/` | measurement code called by the benches (`python3 -m taubuck.post BENCH`, `python3 -m taubuck.rails`) and the cost report (`python3 -m taubuck.cost`) |
 | `tests/` | unit tests of the measurement code, and the planted faults in `faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design failures |
+| `doc/` | the design review, the design failures and the crossing runs |
