@@ -84,6 +84,13 @@ On-time resistor
    A 2 Mohm rppd carried about 330 fF of distributed capacitance and made the ramp too slow.
    The on-time now uses 500 kohm of rppd with a 17 um MIM capacitor.
 
+Damping switch closing inside the latch window
+   The first power stage closed the damping switch 13.7 ns after SW2's gate fell at tt and
+   3.3 V, inside the 20 ns in which the polarity latch compares LX with ground. Its delay was
+   a slow inverter into an NMOS drain junction, which also pulled its node to -0.7 V. The
+   redrawn stage charges a MIM capacitor through a long PMOS, reset by pull-downs on
+   ``hs_on``, ``ls_on`` and SW2's gate, and closes the switch 36 to 100 ns after SW2 opens.
+
 Gate sensing in the power stage
    The SW2-low and damping-off senses had one inverter too many, so SW1 never turned on. The
    extra stage was removed.
@@ -100,6 +107,13 @@ Bracketed parameters inside ``.control``
    ``let pout`` used ``{iload}``, which ngspice does not expand inside ``.control``, and the
    failed ``let`` took ``wrdata`` with it. The load current now reaches the control section
    through ``.csparam``, as the point budget does.
+
+A precharge lost to the transient operating point
+   The ``ontime`` bench gave 3.26 and 3.40 mA at ss_cold where converter pulses peak near
+   2.3 mA. At ss_cold its operating point failed, ngspice fell back to a transient start, and
+   that start drops ``.ic``, so OUT began at 0 V and the first pulse saw the whole of VIN.
+   The bench now holds OUT at 0.6 V with a source and ramps both rails from zero, and the
+   whole-circuit decks ramp their supplies from zero, where the operating point is trivial.
 
 Stops in the control section
    The decks now end once the bursts that their figures need are recorded, with ``stop when``

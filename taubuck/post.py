@@ -17,6 +17,7 @@ SWITCH_ON = 0.5           # gate overdrive (V) from which a switch counts as on
 LOGIC_THRESHOLD = 0.5     # V, below half of the lowest VLOGIC (1.08 V)
 BURST_GAP = 3e-6          # pulses closer than this belong to one burst
 OUTPUT_CAPACITANCE = 100e-9
+STARTUP_PRECHARGE = 0.5   # V, the output at enable that the calibration time is stated from
 
 
 def events(waves):
@@ -63,6 +64,9 @@ def startup(waves):
     """Valleys are those of the comparator-led bursts once OUT has first come back to VREF after
     calibration, since OUT is still rising from calibration before that."""
     time = waves["time"]
+    if abs(waves["out"][0] - STARTUP_PRECHARGE) > 5e-3:
+        raise measure.MeasureError(f"OUT starts at {waves['out'][0]:.3f} V, not at the {STARTUP_PRECHARGE} V precharge; "
+                                   "a failed operating point drops .ic")
     t_enable, t_done, starts, sw2_off = events(waves)
     emit("calibrated_us", 1e6 * (t_done - t_enable))
     bits = [waves[f"trim{bit}"][-1] > LOGIC_THRESHOLD for bit in range(5)]

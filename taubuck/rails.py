@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from taubuck.waveform import WaveformError
+from taubuck.waveform import WaveformError, header
 
 TABLE = "rails.txt"
 DECK = "run.sp"
@@ -165,14 +165,7 @@ def read_table(path, wanted):
     Columns outside wanted are only counted, since the table also carries the devices'
     internal nodes and the time scale twice."""
     path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path}: no such waveform file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise WaveformError(f"{path}: the file is empty")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise WaveformError(f"{path}: the first line must name the vectors, starting with time")
+    lines, names = header(path, lambda name: re.sub(r"^v\((.*)\)$", r"\1", name.lower()))
     index = {}
     for position, name in enumerate(names):
         if name in wanted:

@@ -10,6 +10,20 @@ class WaveformError(Exception):
     """A waveform file that is missing, empty or malformed."""
 
 
+def header(path, rename=str.lower):
+    """The non-blank lines of a wrdata table and its vector names, which must start with time."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise WaveformError(f"{path}: the file is empty")
+    names = [rename(name) for name in lines[0].split()]
+    if not names or names[0] != "time":
+        raise WaveformError(f"{path}: the first line must name the vectors, starting with time")
+    return lines, names
+
+
 def load(path, required=()):
     """Columns of an ngspice wrdata table written with wr_singlescale and wr_vecnames.
 
@@ -18,15 +32,7 @@ def load(path, required=()):
     a non-finite value, time that does not increase, or a required vector that is absent.
     """
     path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path}: no such waveform file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise WaveformError(f"{path}: the file is empty")
-
-    names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise WaveformError(f"{path}: the first line must name the vectors, starting with time")
+    lines, names = header(path)
     if len(set(names)) != len(names):
         raise WaveformError(f"{path}: a vector is named twice")
 

@@ -7,9 +7,10 @@ PERIOD = 20e-6
 PULSE_GAP = 1e-6
 
 
-def converter(path, izcd=50e-6, efficiency=0.7, overlap=0):
+def converter(path, izcd=50e-6, efficiency=0.7, overlap=0, precharge=0.59):
     """A run with known figures: enable at 1 us, calibration done at 15 us, then bursts of
-    three pulses every 20 us, each step 10 mV, the output drooping 30 mV between bursts."""
+    three pulses every 20 us, each step 10 mV, the output drooping 30 mV between bursts.
+    OUT holds its precharge for the first microsecond."""
     time = np.arange(0, 125e-6, 2e-9)
     en = np.where(time > 1e-6, 1.2, 0.0)
     done = np.where(time > 15e-6, 1.2, 0.0)
@@ -31,6 +32,7 @@ def converter(path, izcd=50e-6, efficiency=0.7, overlap=0):
         rise = np.clip((time - burst) / (3 * PULSE_GAP), 0, 1)
         fall = np.clip((time - burst - 3 * PULSE_GAP) / (PERIOD - 3 * PULSE_GAP), 0, 1)
         out = np.where(droop & (time < burst + PERIOD), 0.59 + 0.03 * rise - 0.03 * fall, out)
+    out = np.where(time < 1e-6, precharge, out)
     columns = {
         "time": time, "out": out, "vref": np.full_like(time, 0.6), "vin": np.full_like(time, 3.0),
         "pin": np.full_like(time, 1e-4), "pout": np.full_like(time, efficiency * 1e-4),
@@ -76,7 +78,7 @@ def test_regulation_izcd_sign(tmp_path, capsys):
 
 
 def test_startup_figures(tmp_path, capsys):
-    assert post.main(["post", "startup", str(converter(tmp_path / "w.txt"))]) == 0
+    assert post.main(["post", "startup", str(converter(tmp_path / "w.txt", precharge=0.5))]) == 0
     found = figures(capsys)
     assert found["calibrated_us"] == pytest.approx([14.0], abs=0.01)
     assert found["trim_code"] == [9.0]
@@ -159,14 +161,14 @@ def test_startup_without_return_to_vref_fails(tmp_path, capsys):
     path = converter(tmp_path / "w.txt")
     data = np.loadtxt(path, skiprows=1)
     names = path.read_text().splitlines()[0].split()
-    data[:, names.index("out")] = 0.55
+    data[:, names.index("out")] = np.where(data[:, 0] < 1e-6, 0.5, 0.55)
     np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.9e")
     assert post.main(["post", "startup", str(path)]) == 1
     assert "OUT does not reach VREF" in capsys.readouterr().err
 
 
 def test_run_that_ends_before_calibration_fails(tmp_path, capsys):
-    path = rewrite(converter(tmp_path / "w.txt"), end=12e-6)
+    path = rewrite(converter(tmp_path / "w.txt", precharge=0.5), end=12e-6)
     assert post.main(["post", "startup", str(path)]) == 1
     assert "cal_done never rises; the run ends at 12.0 us" in capsys.readouterr().err
 
@@ -206,3 +208,10 @@ def test_en_drop_switch_already_off(tmp_path, capsys):
 def test_en_drop_without_a_drop_fails(tmp_path, capsys):
     assert post.main(["post", "en_drop", str(dropped(tmp_path / "w.txt", en_falls=False))]) == 1
     assert "en never crosses" in capsys.readouterr().err
+
+
+def test_startup_without_its_precharge_fails(tmp_path, capsys):
+    # OUT at 0.43 V when the run starts, as after a transient operating point that dropped .ic
+    path = converter(tmp_path / "w.txt", precharge=0.43)
+    assert post.main(["post", "startup", str(path)]) == 1
+    assert "not at the 0.5 V precharge" in capsys.readouterr().err

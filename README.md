@@ -63,7 +63,7 @@ noted). Every corner is in the CI run's sign-off report.
 |---|---|---|---|
 | Output valley before each burst, 6.5 kohm | VREF +-20 mV | -2.8 to -3.0 mV at 3.0 V; -3.2 mV at 2.0 V; -2.9 to -3.0 mV at 3.3 V | schematic, runs D1 to D3 |
 | Ripple, 6.5 kohm | at most 45 mV | 6.5 mV at 3.0 V; 8.2 mV at 2.0 V; 6.6 mV at 3.3 V | schematic, runs D1 to D3 |
-| Inductor current at SW2 turn-off after calibration | -90 to +150 uA | +59 to +70 uA at 3.0 V; +15 to +27 uA at 2.0 V; +32 to +43 uA at 3.3 V | schematic, runs D1 to D3 |
+| Inductor current at SW2 turn-off after calibration | -90 to +150 uA | +59 to +70 uA at 3.0 V; +15 to +27 uA at 2.0 V; +33 to +43 uA at 3.3 V | schematic, runs D1 to D3 |
 | Efficiency into 6.5 kohm, VIN and VLOGIC power | at least 60% | 71.2% at 3.0 V; 83.8% at 2.0 V; 67.2% at 3.3 V | schematic, runs D1 to D3 |
 | SW1 and SW2 on together | none | 0 ns | schematic, runs D1 to D3 |
 | Enable to `cal_done`, 0.5 V precharge, 150 uA | at most 50 us | 35.8 us at 2.0 V (code 21); 36.8 us at 3.3 V (code 19) | schematic, runs D4 and D5 |
@@ -72,11 +72,10 @@ noted). Every corner is in the CI run's sign-off report.
 | Inductor peak of the pulses of a three-pulse burst, on-time generator | 2 mA +-20% | 1.65 mA (2.0 V) and 1.92 to 1.97 mA (3.3 V) at tt; 2.05 and 2.42 mA at ss_cold; 1.57 to 1.62 and 1.74 to 1.90 mA at ff_hot | schematic, `signoff sim signoff/taubuck.toml ontime`, each corner |
 | Lowest and highest internal node of the power stage over a pulse | within 150 mV of its rails | -107 to +54 mV at every corner and VIN end | schematic, `signoff sim signoff/taubuck.toml pulse_rails`, each corner |
 
-Runs D: D1 is the regulation bench at 3.0 V with `xtrtol=7`; D2 and D3 are the same bench at
-2.0 and 3.3 V, and D4 and D5 the startup bench at 2.0 and 3.3 V, with `xtrtol=3`. All five
-started OUT at 0.53 V (regulation) or 0.5 V (startup) and recorded two bursts more than the
-committed decks do. The `xtrtol=3` runs gave the same figures as `xtrtol=7` at 3.0 V to three
-digits.
+Runs D are the regulation bench at 3.0, 2.0 and 3.3 V (D1 to D3) and the startup bench at 2.0
+and 3.3 V (D4, D5), all with `xtrtol=7`. They started OUT at 0.53 V (regulation) or 0.5 V
+(startup) and recorded one burst more than the committed decks do. The same five runs with
+`xtrtol=3` gave the same figures to three digits.
 
 The figures of every row at every corner, and the rows still open with their reasons, are in
 the sign-off report of the CI run (`build/signoff/taubuck/report.json` and
@@ -93,11 +92,12 @@ time points, and how many fall inside each pulse and in each quiet microsecond.
 | Run | Simulated | Points (with rejected) | Pulses | Points a pulse | Points a quiet us | CPU minutes |
 |---|---|---|---|---|---|---|
 | first cut, regulation at tt, 3.0 V, 110 us (run A) | 110 us | 209,257 | 44 | about 2,560 | about 625 | 76.4 |
-| D1, regulation at tt, 3.0 V, `xtrtol=7` | 78 us | 82,290 | 39 | 1,041 | 553 | 16.8 |
-| D2, regulation at tt, 2.0 V, `xtrtol=3` | 83 us | 108,099 | 45 | 1,272 | 571 | 21.9 |
-| D3, regulation at tt, 3.3 V, `xtrtol=3` | 78 us | 97,789 | 38 | 1,317 | 572 | 19.7 |
-| D4, startup at tt, 2.0 V, `xtrtol=3` | 78 us | 127,050 | 61 | 1,267 | 608 | 27.4 |
-| D5, startup at tt, 3.3 V, `xtrtol=3` | 75 us | 118,300 | 54 | 1,304 | 605 | 24.0 |
+| D1, regulation at tt, 3.0 V | 78 us | 82,290 | 39 | 1,041 | 553 | 16.8 |
+| D2, regulation at tt, 2.0 V | 83 us | 89,056 | 45 | 1,007 | 552 | 19.3 |
+| D3, regulation at tt, 3.3 V | 78 us | 81,383 | 38 | 1,046 | 553 | 17.1 |
+| D4, startup at tt, 2.0 V | 78 us | 101,707 | 61 | 1,001 | 578 | 22.9 |
+| D5, startup at tt, 3.3 V | 75 us | 95,790 | 54 | 1,036 | 577 | 21.3 |
+| D1 to D5 with `xtrtol=3` | 75 to 83 us | 97,789 to 127,050 | 38 to 61 | 1,267 to 1,317 | 571 to 608 | 19.6 to 27.4 |
 
 The CPU minutes of runs D were taken with eight to twelve simulations sharing the 8 cores,
 and a time point cost 12 to 13 ms there. The startup bench is the longest record, because from
