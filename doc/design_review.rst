@@ -76,7 +76,9 @@ First review
        toward 4.6 V.
      - EN low resets the sequencer at once and forces both gates off. The level shifters hold
        the switches off while VLOGIC is absent.
-     - A bench dropping EN in phase A, phase B and mid-calibration (later).
+     - Bench ``en_drop`` with rows ``en_drop_off`` (both switches off within 20 ns of EN
+       falling) and ``en_drop_out`` (OUT below 0.65 V) in phase A, phase B and 5.5 us into
+       calibration, at every corner (exists).
    * - DR8
      - medium
      - At ss_cold the reference is about 30% low and 50 nA into about 1 pF of mirror gates
@@ -243,7 +245,9 @@ the circuit and its benches, and each has the cover named beside it.
      - The cost table in the README, from named runs, and every whole-circuit run of CI at the
        three corners. The full regulation record at tt went from 209,257 points and 76 CPU
        minutes to 82,290 points and 17 CPU minutes on a shared machine, still above the
-       10-minute target.
+       10-minute target. In CI every tt and ss_cold run completes, and every ff_hot
+       whole-circuit run except ``en_drop`` still stops with "timestep too small", so this item
+       stays open.
    * - DR21
      - high
      - The ``ontime`` bench gives 3.26 and 3.40 mA at ss_cold and 2.64 mA at ff_hot, 3.3 V,
@@ -290,3 +294,14 @@ the circuit and its benches, and each has the cover named beside it.
        until two such bursts are recorded.
      - Row ``valley_mismatch``, and the measurement test with a rising output after
        calibration (``test_startup_valley_waits_for_vref``).
+   * - DR25
+     - high
+     - Found in the first CI run with mismatch (8 samples of the startup bench at tt). Two
+       samples end outside -90 to +150 uA: sample 6 saturates at code 31 and opens SW2 at
+       +704 to +720 uA, and sample 5 gives +213 to +225 uA on code 15. Samples 1 and 8 end on
+       codes 1 and 0. The detector's offset spread with mismatch is wider than the -11 to
+       +4.5 mV trim span, and row ``trim_code`` runs only at the corners without mismatch.
+     - Not mended yet. The trim span or its step must grow, or the input pair's offset must
+       shrink (larger devices, common-centroid layout), and the search must report a
+       saturated code.
+     - Row ``zcd_current_mismatch`` (pending with these figures).

@@ -23,8 +23,15 @@ Time step collapse after quiet stretches
    "timestep too small" at the first switching edge after a quiet stretch. Looser tolerances,
    trapezoidal integration, first-order Gear, more Newton iterations and ideal stand-ins for
    the on-time resistor and capacitors did not help. A 2 ns maximum step with Gear and
-   reltol 1e-4 converges at every edge met so far. The cost is about 500 time points a
-   microsecond even where nothing switches.
+   reltol 1e-4 converges at most edges. The cost is about 500 time points a microsecond even
+   where nothing switches. The failure is not gone: in block benches the node named is one
+   driven through 1 kohm (``en``, ``run``), and in the whole circuit ngspice records no node.
+   Once Newton fails at an edge, the step is cut by eight down to 1e-21 s without converging
+   again. Which runs fail moves with small changes anywhere in the netlist. With the first
+   cut's blocks and ``xtrtol=7`` four of six runs failed (the other two ran out of time), and
+   with the redrawn sequencer and power stage the regulation runs at ff_hot still stopped at 29
+   and 60 us in one CI run. The redrawn power stage keeps its nodes inside the rails, which
+   did not end the failures by itself.
 
 Twice the time points in every pulse of the whole circuit
    A pulse of the whole circuit took about 2,300 time points where the same pulse in the

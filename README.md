@@ -55,27 +55,36 @@ Every block is transistors on sg13_hv devices with estimated wire loads, the log
 co-simulated in ngspice, and nothing is drawn yet, so every figure is from the schematic. The
 limits are the specification's. The corners are those of `signoff/corners.toml`.
 
-The tt figures below come from development runs of the whole circuit on this tree's netlists
-(runs D, one thread each on a shared machine, the decks as committed except for the points
-noted). Every corner is in the CI run's sign-off report.
+The figures below come from the sign-off run of CI on a clean clone of commit 2353d88 (run F,
+`.ci/run`, 8 cores), except where the run column names another. Every ff_hot whole-circuit run
+of regulation and startup stopped with "timestep too small" (see the design failures), so
+those rows have no ff_hot figure yet and stand in `signoff/pending`.
 
-| Figure | Limit | Result at tt | Run |
+| Figure | Limit | Result | Run |
 |---|---|---|---|
-| Output valley before each burst, 6.5 kohm | VREF +-20 mV | -2.8 to -3.0 mV at 3.0 V; -3.2 mV at 2.0 V; -2.9 to -3.0 mV at 3.3 V | schematic, runs D1 to D3 |
-| Ripple, 6.5 kohm | at most 45 mV | 6.5 mV at 3.0 V; 8.2 mV at 2.0 V; 6.6 mV at 3.3 V | schematic, runs D1 to D3 |
-| Inductor current at SW2 turn-off after calibration | -90 to +150 uA | +59 to +70 uA at 3.0 V; +15 to +27 uA at 2.0 V; +33 to +43 uA at 3.3 V | schematic, runs D1 to D3 |
-| Efficiency into 6.5 kohm, VIN and VLOGIC power | at least 60% | 71.2% at 3.0 V; 83.8% at 2.0 V; 67.2% at 3.3 V | schematic, runs D1 to D3 |
-| SW1 and SW2 on together | none | 0 ns | schematic, runs D1 to D3 |
-| Enable to `cal_done`, 0.5 V precharge, 150 uA | at most 50 us | 35.8 us at 2.0 V (code 21); 36.8 us at 3.3 V (code 19) | schematic, runs D4 and D5 |
-| Valley of the first bursts once OUT is back at VREF, 150 uA | VREF +-20 mV | -4.2 to -4.3 mV at 2.0 V; -4.0 to -4.2 mV at 3.3 V | schematic, runs D4 and D5 |
-| Bias reference current after a VIN ramp (1 us and 1 ms) | at least 25 nA | 34.6 nA (ss_cold) to 97.0 nA (ff_hot) | schematic, `signoff sim signoff/taubuck.toml bias_startup`, all corners |
-| Inductor peak of the pulses of a three-pulse burst, on-time generator | 2 mA +-20% | 1.65 mA (2.0 V) and 1.92 to 1.97 mA (3.3 V) at tt; 2.05 and 2.42 mA at ss_cold; 1.57 to 1.62 and 1.74 to 1.90 mA at ff_hot | schematic, `signoff sim signoff/taubuck.toml ontime`, each corner |
+| Output valley before each burst, 6.5 kohm, typical corner (row regulates_tt) | VREF +-20 mV | -2.8 to -2.9 mV at tt, 3.0 V | schematic, run F |
+| Output valley before each burst, 6.5 kohm, VIN 2.0 and 3.3 V | VREF +-20 mV | -2.9 to -3.1 mV at tt; -3.8 to -3.9 mV at ss_cold; ff_hot not measured | schematic, run F |
+| Output valley at 40 uA | VREF +-20 mV | -1.9 mV at tt, 2.0 and 3.3 V; -2.1 to -2.2 mV at ss_cold, 2.0 V | schematic, run E |
+| Ripple, 6.5 kohm | at most 45 mV | 6.5 to 8.2 mV at tt; 8.8 to 10.4 mV at ss_cold | schematic, run F |
+| Inductor current at SW2 turn-off after calibration, 6.5 kohm | -90 to +150 uA | +15 to +69 uA at tt; +80 to +114 uA at ss_cold | schematic, run F |
+| The same with mismatch, 8 samples at tt, 150 uA | -90 to +150 uA | -79 to +720 uA: two samples outside (+213 to +225 uA, and +704 to +720 uA on the saturated code 31) | schematic, run F |
+| Efficiency into 6.5 kohm, VIN and VLOGIC power | at least 60% | 67.2% (3.3 V) to 83.8% (2.0 V) at tt; 75.2% to 87.4% at ss_cold | schematic, run F |
+| SW1 and SW2 on together | none | 0 ns at tt | schematic, run F |
+| Enable to `cal_done`, 0.5 V precharge, 150 uA | at most 50 us | 35.8 and 36.8 us at tt; 40.8 and 37.8 us at ss_cold | schematic, run F |
+| Final calibration code | 1 to 30 | 19 and 21 at tt; 17 and 15 at ss_cold; 0 to 31 over the mismatch samples | schematic, run F |
+| Valley of the bursts once OUT is back at VREF, with mismatch | VREF +-20 mV | -9.8 to +1.2 mV over 8 samples | schematic, run F |
+| Both switches off after EN falls in phase A, phase B or calibration | within 20 ns | 0 to 5.5 ns at every corner | schematic, run F |
+| OUT after EN falls | below 0.65 V | at most 0.545 V | schematic, run F |
+| Bias reference current after a VIN ramp (1 us and 1 ms) | at least 25 nA | 34.6 nA (ss_cold) to 97.0 nA (ff_hot) | schematic, run F |
+| Inductor peak of the pulses of a three-pulse burst, on-time generator | 2 mA +-20% | 1.65 mA (2.0 V) and 1.92 to 1.97 mA (3.3 V) at tt; 2.05 and 2.42 mA at ss_cold; 1.57 to 1.62 mA at ff_hot, 2.0 V | schematic, `signoff sim signoff/taubuck.toml ontime`, each corner |
 | Lowest and highest internal node of the power stage over a pulse | within 150 mV of its rails | -107 to +54 mV at every corner and VIN end | schematic, `signoff sim signoff/taubuck.toml pulse_rails`, each corner |
+| Efficiency at typical (stretch) | at least 70% | 71.2% | schematic, run F |
 
-Runs D are the regulation bench at 3.0, 2.0 and 3.3 V (D1 to D3) and the startup bench at 2.0
-and 3.3 V (D4, D5), all with `xtrtol=7`. They started OUT at 0.53 V (regulation) or 0.5 V
-(startup) and recorded one burst more than the committed decks do. The same five runs with
-`xtrtol=3` gave the same figures to three digits.
+Run E is a first `.ci/run` of commit 23d3a93 on a clean clone, stopped once its regulation
+runs had given these figures. CI now bounds the light-load runs of the valley rows, and
+`make valley` runs them in full. At tt the regulation bench's operating point fails and
+ngspice's transient fallback drops its precharge, so the three tt runs start OUT at 0.43 V and
+pass through soft start first; the figures stand, but the records are longer than they need.
 
 The figures of every row at every corner, and the rows still open with their reasons, are in
 the sign-off report of the CI run (`build/signoff/taubuck/report.json` and
@@ -98,9 +107,21 @@ time points, and how many fall inside each pulse and in each quiet microsecond.
 | D4, startup at tt, 2.0 V | 78 us | 101,707 | 61 | 1,001 | 578 | 22.9 |
 | D5, startup at tt, 3.3 V | 75 us | 95,790 | 54 | 1,036 | 577 | 21.3 |
 | D1 to D5 with `xtrtol=3` | 75 to 83 us | 97,789 to 127,050 | 38 to 61 | 1,267 to 1,317 | 571 to 608 | 19.6 to 27.4 |
+| F, regulation at tt, 6.5 kohm, three VIN (precharge dropped) | 94 to 100 us | 112,905 to 120,310 | 60 to 68 | 1,010 to 1,049 | 552 to 556 | 22.8 to 25.6 |
+| F, regulation at ss_cold, 6.5 kohm | 70 and 113 us | 58,848 and 89,515 | 21 and 25 | 1,035 and 1,098 | 550 and 556 | 11.1 and 16.1 |
+| F, regulation at ff_hot, 6.5 kohm (stopped) | 60 and 30 us | 69,629 and 34,877 | 36 and 15 | 991 and 1,141 | 571 and 648 | 14.4 and 7.3 |
+| F, startup at tt and ss_cold | 63 to 69 us | 67,656 to 93,563 | 32 to 57 | 1,003 to 1,061 | 579 to 594 | 12.2 to 18.7 |
+| F, startup with mismatch, 8 samples | 62 to 100 us | 83,405 to 137,009 | 48 to 79 | 977 to 1,075 | 587 to 605 | 16.6 to 28.3 |
+| F, en_drop, 9 runs | 13 to 19 us | 12,748 to 17,257 | | | | 1.6 to 2.6 |
+| F, idle, bounded | 30 us | 36,928 | 18 | 1,071 | 625 | 6.8 |
+| F, the whole `.ci/run` | | | | | | 381 CPU minutes, 50 minutes of wall time on 8 cores |
 
-The CPU minutes of runs D were taken with eight to twelve simulations sharing the 8 cores,
-and a time point cost 12 to 13 ms there. The startup bench is the longest record, because from
+Runs D are development runs of the regulation bench at tt and 3.0, 2.0 and 3.3 V (D1 to D3)
+and of the startup bench at tt and 2.0 and 3.3 V (D4, D5), on this tree's netlists with
+`xtrtol=7`. They started OUT at 0.53 V (regulation) or 0.5 V (startup) and recorded one burst
+more than the committed decks do, and the same runs with `xtrtol=3` gave the same figures to
+three digits. Their CPU minutes were taken with eight to twelve simulations sharing the 8
+cores, and a time point cost 12 to 13 ms there, as it did in run F. The startup bench is the longest record, because from
 the 0.5 V precharge at 150 uA it needs about 26 pulses before `cal_done` and about 20 more to
 bring OUT back to VREF before its valleys can be read.
 
