@@ -38,6 +38,7 @@ Cboard_out out 0 1p
 Vsense_l lx lx_coil 0
 L1 lx_coil coil_dcr 100u
 Rdcr coil_dcr out 4
-Cout out cout_esr 100n
+* The capacitor's own initial voltage serves decks that start without an operating point (uic).
+Cout out cout_esr 100n ic={precharge}
 Resr cout_esr 0 20m
 .ic v(out)={precharge}

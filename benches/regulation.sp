@@ -27,7 +27,11 @@ Iload out 0 {iload}
 .csparam burst_count={bursts}
 .csparam load_current={iload}
 .csparam clock_high={vlogic}
-.tran 1n {tstop} 0 2n
+* At tt the operating point of the unpowered circuit with OUT precharged fails, and ngspice's
+* transient fallback then drops .ic, so OUT started at 0.43 V. The run starts from the
+* unpowered state instead (uic): every node at zero, as the supplies are at t=0, and OUT and the
+* output capacitor at the precharge.
+.tran 1n {tstop} 0 2n uic
 
 .control
 set saved = ( v(out) v(vref) v(vin) v(vlogic) i(vsense_in) i(vsense_logic) i(vsense_l) i(vsense_load) v(xdut.hs_on) v(xdut.xpower.g1) v(xdut.xpower.g2) v(en) v(cal_done) )

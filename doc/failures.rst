@@ -135,3 +135,15 @@ Stops in the control section
    reached its stop time, the next ``resume`` started the transient again from zero, and the
    first record was lost when that second run was ended. Benches resume only while the run is
    short of its stop time.
+
+A precharge dropped at the typical corner
+   At tt the operating point of the regulation deck failed (gmin and source stepping) with OUT
+   precharged to 0.555 to 0.586 V and both rails at zero, where the switches' junctions conduct
+   from OUT; ngspice's transient fallback then dropped ``.ic``, and the three 6.5 kohm runs and
+   the 150 uA runs began at 0.43 V and passed through soft start first (CI run F). The 40 uA
+   runs and every run at ss_cold and ff_hot kept their precharge. The regulation deck now
+   starts with ``uic`` from the unpowered state, every node at zero as the rails are at t=0,
+   with OUT and the output capacitor's own initial voltage at the precharge (the capacitor needs
+   its ``ic``: with ``.ic`` on OUT alone it starts discharged and pulls OUT to zero). Runs with a
+   15,000-point budget at tt held OUT at the precharge through calibration to 19 us at all seven
+   conditions.
