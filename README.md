@@ -108,12 +108,14 @@ time points, and how many fall inside each pulse and in each quiet microsecond.
 | D5, startup at tt, 3.3 V | 75 us | 95,790 | 54 | 1,036 | 577 | 21.3 |
 | D1 to D5 with `xtrtol=3` | 75 to 83 us | 97,789 to 127,050 | 38 to 61 | 1,267 to 1,317 | 571 to 608 | 19.6 to 27.4 |
 | F, regulation at tt, 6.5 kohm, three VIN (precharge dropped) | 94 to 100 us | 112,905 to 120,310 | 60 to 68 | 1,010 to 1,049 | 552 to 556 | 22.8 to 25.6 |
+| G, regulation at tt, 6.5 kohm, three VIN (starts at the precharge, uic) | 69 to 73 us | 65,334 to 70,771 | not read | not read | not read | not read |
 | F, regulation at ss_cold, 6.5 kohm | 70 and 113 us | 58,848 and 89,515 | 21 and 25 | 1,035 and 1,098 | 550 and 556 | 11.1 and 16.1 |
 | F, regulation at ff_hot, 6.5 kohm (stopped) | 60 and 30 us | 69,629 and 34,877 | 36 and 15 | 991 and 1,141 | 571 and 648 | 14.4 and 7.3 |
 | F, startup at tt and ss_cold | 63 to 69 us | 67,656 to 93,563 | 32 to 57 | 1,003 to 1,061 | 579 to 594 | 12.2 to 18.7 |
 | F, startup with mismatch, 8 samples | 62 to 100 us | 83,405 to 137,009 | 48 to 79 | 977 to 1,075 | 587 to 605 | 16.6 to 28.3 |
 | F, en_drop, 9 runs | 13 to 19 us | 12,748 to 17,257 | | | | 1.6 to 2.6 |
 | F, idle, bounded | 30 us | 36,928 | 18 | 1,071 | 625 | 6.8 |
+| G, the whole `.ci/run` of c0d1307 | | | | | | exit 0, SIGNOFF OPEN; started 15:23, ended by 16:12 (under 49 minutes of wall time); CPU not read |
 | F, the whole `.ci/run` | | | | | | 381 CPU minutes, 50 minutes of wall time on 8 cores |
 
 Runs D are development runs of the regulation bench at tt and 3.0, 2.0 and 3.3 V (D1 to D3)
