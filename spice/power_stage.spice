@@ -39,6 +39,9 @@ XGL ls_on en ls_inb vlogic gnd ps_nand2
 * The set side is driven by hs_on and ls_on directly, so a pulse starts without a logic stage.
 XSH hs_on en hs_inb hs hs_b vin gnd ps_shift
 XSL ls_on en ls_inb ls ls_b vin gnd ps_shift
+* On a VIN ramp without VLOGIC every node starts at ground, so ls rose with VIN and SW2 was on
+* for about 300 ns before the latch settled off. The cap lifts ls_b with VIN, which keeps ls low.
+XCU vin ls_b cap_cmim w=4u l=4u                         $ 24 fF, several times ls_b
 C1 hs gnd 5f
 C2 ls gnd 5f
 

@@ -12,8 +12,12 @@ Xcmp vin vlogic gnd ibias_cmp out vref startup en_i cmp_low comparator
 Xzcd vin vlogic gnd ibias_zcd lx zcd_en trim4 trim3 trim2 trim1 trim0 zc zcd
 Xlatch vin vlogic gnd lx strobe cal_mode late polarity_latch
 
-* ENABLE BUFFER
-Xen en_i en vlogic gnd sg13g2_buf_4
+* ENABLE AND POWER-ON RESET
+* en_i holds the bias, the sequencer's run and cal_ctrl in reset until VLOGIC has passed the
+* power-on level, also with EN tied to VLOGIC.
+Xpor vlogic gnd por_ok por
+Xen_gate en_nb en por_ok vlogic gnd sg13g2_nand2_2
+Xen en_i en_nb vlogic gnd sg13g2_inv_4
 
 * CALIBRATION LOGIC
 * cal_ctrl runs as its RTL in d_cosim; kit cells at transistor level drive and load each of its ports.
