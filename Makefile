@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
 
-.PHONY: all build unit test regulation valley idle crossings clean
+.PHONY: all build unit test regulation valley idle reviews crossings clean
 
 all: regulation
 
@@ -27,6 +27,13 @@ valley: build
 idle: build
 	signoff sim signoff/taubuck.toml idle --corner tt --at points=999999
 	$(PYTHON) -m taubuck.cost build/signoff/taubuck.sim.idle/spec
+
+# whole-circuit runs of the open review items at the typical corner: some hours of CPU
+REVIEWS := low_precharge light_load_calibration restart detector_stuck
+
+reviews: build
+	signoff sim benches/reviews.toml $(REVIEWS) --corner tt -j 4 --out build/signoff/reviews
+	$(PYTHON) -m taubuck.cost build/signoff/reviews/spec
 
 # block benches at every crossing corner, logs and figures in build/crossings
 CROSSINGS := benches/crossings.toml

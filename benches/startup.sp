@@ -2,9 +2,9 @@ taubuck startup: enable to calibration done from a 0.5 V precharge at 150 uA
 .include spice/taubuck.spice
 .include benches/board.spice
 .param precharge=0.5
-.param bursts=1 points=150000 tstop=400u
+.param bursts=1 points=150000 tstop=400u iload=150u
 
-Iload out 0 150u
+Iload out 0 {iload}
 
 * Larger steps lose convergence at the first edge after a quiet stretch, hence the 2 ns cap.
 * The run ends once OUT has reached VREF after calibration and the bursts after that are
@@ -15,7 +15,9 @@ Iload out 0 150u
 .csparam point_budget={points}
 .csparam burst_count={bursts}
 .csparam clock_high={vlogic}
-.tran 1n {tstop} 0 2n
+* Started from the unpowered state (uic) with OUT and the output capacitor at the precharge,
+* because a failed operating point drops .ic, as it did for a 0.6 V precharge at tt.
+.tran 1n {tstop} 0 2n uic
 
 .control
 set saved = ( v(out) v(vref) v(vin) i(vsense_l) v(xdut.hs_on) v(xdut.xpower.g2) v(en) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) )

@@ -68,8 +68,9 @@ First review
        phase B falls at 2.7 uA/ns instead of 6, and SW2 then opens about 100 uA late.
      - A switched offset of about -100 mV in the comparator holds the search off until OUT
        nears VREF. Below it the converter runs on the mid code.
-     - A start from a 0.3 V precharge on transistors (later). The model's start from 0 V
-       with izcd after calibration (later).
+     - Row ``low_precharge_izcd`` in ``make reviews``, a start from a 0.3 V precharge at
+       150 uA and 2.0 V. At tt calibration ends at 68.8 us on code 21 and izcd is +15 to
+       +30 uA (run R1). The model's start from 0 V with izcd after calibration (later).
    * - DR7
      - high
      - EN falling in phase A leaves SW1 on: the starved delays lose their bias and OUT rings
@@ -124,7 +125,9 @@ A second reading of the plan gave four more cases. They were worked by hand, not
        whatever OUT is, so OUT climbs to about 0.70 V, and each further EN cycle adds more.
      - During calibration a forced pulse is skipped while the comparator reads OUT above
        VREF, and skipped clocks do not count toward the watchdog.
-     - Fixed in ``cal_ctrl``. A restart row from 0.6 V at 40 uA is on the pending list.
+     - Fixed in ``cal_ctrl``. Row ``restart_out_peak`` in ``make reviews`` enables again
+       with OUT at 0.6 V, 40 uA and 3.3 V. At tt OUT peaks at 0.616 V during calibration,
+       which takes 114.8 us because most forced pulses wait for OUT to droop (run R2).
    * - DR12
      - high
      - With OUT at 0 V, a comparator that parks its output at "no pulse wanted" while
@@ -140,8 +143,10 @@ A second reading of the plan gave four more cases. They were worked by hand, not
        VLOGIC power-on reset, so ``cal_ctrl`` can wake in its done state with a random trim.
      - A power-on reset on VLOGIC in a named block, combined with EN, resetting both the
        sequencer and ``cal_ctrl``.
-     - Not built yet. The block and a run that ramps VLOGIC with EN tied to it are on the
-       pending list.
+     - Built as block ``por``, ANDed with EN into ``en_i``. Bench ``por`` ramps VLOGIC over
+       20 us with EN tied to it, with rows ``por_release`` (0.55 to 1.05 V), ``por_switching``
+       and ``por_reset``, in CI at every corner. The first run of that bench found SW2 on for
+       312 ns while VIN rose without VLOGIC, now mended in the power stage.
 
 Review of the changed plan
 --------------------------
@@ -173,7 +178,9 @@ faults below. The EN path to both switches, the ``cal_pulse`` timing against the
      - Lower the peak current of calibration pulses to about 1.4 mA, so that 25 pulses from
        the start-up threshold stay below VREF, and let the first three clocks fire without the
        VREF gate.
-     - Still open. Startup runs at 40 and 92 uA are on the pending list.
+     - Row ``light_load_calibration_time`` in ``make reviews``. At tt and 2.0 V calibration
+       ends at 32.8 us (40 uA) and 34.8 us (92 uA) on code 21 (run R1), so the stall was not
+       seen there. The slow and fast corners have not been run.
    * - DR15
      - medium
      - A pulse whose detector never trips keeps SW2 on for the whole 3 us timeout. The current
@@ -181,8 +188,10 @@ faults below. The EN path to both switches, the ``cal_pulse`` timing against the
      - Keep the 3 us timeout only while ``startup`` is high and use about 0.75 us otherwise.
        Votes are already taken only on an edge that sees ``pulse_done`` high and ``timeout``
        low, and the watchdog counts clocks, not pulses.
-     - Still open for the timeout length. A bench with a detector held low is on the pending
-       list.
+     - Still open for the timeout length. Row ``detector_stuck_out_drop`` in ``make reviews``
+       holds the detector low from the first pulse after calibration. At tt and 3.3 V SW2
+       stays on for 3.13 us, the current reaches -12.3 mA and OUT drops by 225 mV (run R1),
+       as the review predicted.
    * - DR16
      - medium
      - The on-time follows RC ln(VIN/(VIN - Vt)) with Vt near VLOGIC/2, so the peak current
@@ -305,3 +314,13 @@ the circuit and its benches, and each has the cover named beside it.
        shrink (larger devices, common-centroid layout), and the search must report a
        saturated code.
      - Row ``zcd_current_mismatch`` (pending with these figures).
+
+Review runs
+-----------
+
+The rows of ``make reviews`` are the project's own, kept outside CI because each run takes 4 to
+17 CPU minutes. These runs are at tt only. Runs R1 (``low_precharge``,
+``light_load_calibration`` and ``detector_stuck``) used the circuit of commit 1f08af2 with the
+review decks added, before the power-on reset and the SW2 shifter capacitor, and 39,098 to
+152,236 time points. Run R2 (``restart``) used the circuit with both, and the startup deck
+starting with ``uic``, and 100,613 points.

@@ -56,6 +56,15 @@ X on the clock in co-simulation
    X. The bridges now use one threshold at VLOGIC/2, and the kit cells in front of them give
    sharp edges.
 
+SW2 on while VIN rises without VLOGIC
+   The power-on bench (``por``) ramps VIN in 1 us while VLOGIC is still near zero. Every node
+   starts at ground, so the SW2 shifter's cross-coupled PMOS pulled ``ls`` up with VIN, and
+   SW2's gate followed VIN to 1.1 V for about 300 ns before the weak pull to off won (tt,
+   3.0 V). A wider NAND in front of the SW2 driver did not help, because ``ls`` itself was
+   high. A 24 fF capacitor from VIN to ``ls_b`` now lifts that node with VIN and holds ``ls``
+   low. In a power-stage bench ramping VIN to 2.0 and 3.3 V with VLOGIC at zero, SW2's gate
+   then peaks at 38 to 72 mV at tt, ss_cold and ff_hot, and SW1's overdrive stays under 0.19 V.
+
 Blocks
 ------
 
@@ -146,4 +155,6 @@ A precharge dropped at the typical corner
    with OUT and the output capacitor's own initial voltage at the precharge (the capacitor needs
    its ``ic``: with ``.ic`` on OUT alone it starts discharged and pulls OUT to zero). Runs with a
    15,000-point budget at tt held OUT at the precharge through calibration to 19 us at all seven
-   conditions.
+   conditions. The startup deck failed the same way with a 0.6 V precharge (the ``restart``
+   review run began at 0.43 V) and now starts with ``uic`` too. Its run at tt and 3.3 V with
+   the 0.5 V precharge then gave code 19 after 36.8 us and valleys of -3.8 mV.

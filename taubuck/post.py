@@ -18,6 +18,8 @@ LOGIC_THRESHOLD = 0.5     # V, below half of the lowest VLOGIC (1.08 V)
 BURST_GAP = 3e-6          # pulses closer than this belong to one burst
 OUTPUT_CAPACITANCE = 100e-9
 STARTUP_PRECHARGE = 0.5   # V, the output at enable that the calibration time is stated from
+LOW_PRECHARGE = 0.3       # V, a partly discharged output (DR6)
+RESTART_PRECHARGE = 0.6   # V, enabled again while in regulation (DR11)
 
 
 def events(waves):
@@ -60,13 +62,17 @@ def regulation(waves):
     emit("bursts", len(spans))
 
 
-def startup(waves):
+def check_precharge(waves, precharge):
+    if abs(waves["out"][0] - precharge) > 5e-3:
+        raise measure.MeasureError(f"OUT starts at {waves['out'][0]:.3f} V, not at the {precharge} V precharge; "
+                                   "a failed operating point drops .ic")
+
+
+def startup(waves, precharge=STARTUP_PRECHARGE):
     """Valleys are those of the comparator-led bursts once OUT has first come back to VREF after
     calibration, since OUT is still rising from calibration before that."""
     time = waves["time"]
-    if abs(waves["out"][0] - STARTUP_PRECHARGE) > 5e-3:
-        raise measure.MeasureError(f"OUT starts at {waves['out'][0]:.3f} V, not at the {STARTUP_PRECHARGE} V precharge; "
-                                   "a failed operating point drops .ic")
+    check_precharge(waves, precharge)
     t_enable, t_done, starts, sw2_off = events(waves)
     emit("calibrated_us", 1e6 * (t_done - t_enable))
     bits = [waves[f"trim{bit}"][-1] > LOGIC_THRESHOLD for bit in range(5)]
@@ -117,13 +123,76 @@ def en_drop(waves):
     emit("out_peak_v", waves["out"][after].max())
 
 
-BENCHES = {"regulation": regulation, "startup": startup, "idle": idle, "en_drop": en_drop}
+def low_precharge(waves):
+    """Start from a partly discharged output, where the search must wait for the start-up
+    threshold (DR6)."""
+    startup(waves, LOW_PRECHARGE)
+
+
+def restart(waves):
+    """Enable again with OUT already at VREF: calibration must not pump OUT up (DR11)."""
+    time = waves["time"]
+    check_precharge(waves, RESTART_PRECHARGE)
+    t_enable, t_done, _, _ = events(waves)
+    emit("calibrated_us", 1e6 * (t_done - t_enable))
+    calibrating = (time >= t_enable) & (time <= t_done)
+    emit("out_peak_v", waves["out"][calibrating].max())
+
+
+def detector_stuck(waves):
+    """The detector output is held low from the first pulse after calibration, so phase B ends
+    only at the timeout (DR15). The figures are those of that first pulse."""
+    time = waves["time"]
+    t_stuck = measure.first_crossing(time, waves["stuck"], LOGIC_THRESHOLD, "rise", "stuck")
+    starts = measure.crossings(time, waves["hs"], LOGIC_THRESHOLD, "rise")
+    starts = starts[starts >= t_stuck]
+    if starts.size == 0:
+        raise measure.MeasureError("no pulse after the detector is held low")
+    sw2_on = measure.crossings(time, waves["sw2g"], 0.5 * np.median(waves["vin"]), "rise")
+    sw2_off = measure.crossings(time, waves["sw2g"], 0.5 * np.median(waves["vin"]), "fall")
+    sw2_on = sw2_on[sw2_on > starts[0]]
+    if sw2_on.size == 0 or not np.any(sw2_off > sw2_on[0]):
+        raise measure.MeasureError(f"SW2 does not open after the first stuck pulse; the run ends at {1e6 * time[-1]:.1f} us")
+    opened = sw2_off[sw2_off > sw2_on[0]][0]
+    span = (time >= starts[0]) & (time <= opened + 1e-6)
+    emit("sw2_on_us", 1e6 * (opened - sw2_on[0]))
+    emit("il_min_ma", 1e3 * waves["il"][span].min())
+    emit("out_drop_mv", 1e3 * (measure.interpolate(time, waves["out"], starts[0]) - waves["out"][span].min()))
+
+
+def por(waves):
+    """VLOGIC and EN rise together. en_i must stay low, with both switches off, until VLOGIC has
+    passed the power-on level, and calibration must start from reset."""
+    time = waves["time"]
+    released = measure.crossings(time, waves["en_i"] - 0.5 * waves["vlogic"], 0.0, "rise")
+    released = released[measure.interpolate(time, waves["vlogic"], released) > LOGIC_THRESHOLD]
+    if released.size == 0:
+        raise measure.MeasureError(f"en_i never rises; the run ends at {1e6 * time[-1]:.1f} us")
+    t_release = released[0]
+    emit("release_v", measure.interpolate(time, waves["vlogic"], t_release))
+    before = time < t_release
+    on = (waves["vin"] - waves["sw1g"] > SWITCH_ON) | (waves["sw2g"] > SWITCH_ON)
+    emit("switch_on_ns", 1e9 * measure.overlap(time[before], on[before], on[before]))
+    starts = measure.crossings(time, waves["hs"], 0.5 * waves["vlogic"][-1], "rise")
+    if starts.size == 0:
+        raise measure.MeasureError(f"no pulse after release; the run ends at {1e6 * time[-1]:.1f} us")
+    emit("done_at_first_pulse", int(measure.interpolate(time, waves["done"], starts[0]) > LOGIC_THRESHOLD))
+
+
+BENCHES = {"regulation": regulation, "startup": startup, "idle": idle, "en_drop": en_drop,
+           "low_precharge": low_precharge, "restart": restart, "detector_stuck": detector_stuck,
+           "por": por}
 REQUIRED = {
     "regulation": ("out", "vref", "vin", "pin", "pout", "il", "hs", "sw1g", "sw2g", "en", "done"),
     "startup": ("out", "vref", "vin", "il", "hs", "sw2g", "en", "done",
                 "trim0", "trim1", "trim2", "trim3", "trim4"),
     "idle": ("iin", "hs", "sw2g", "vin", "en", "done"),
     "en_drop": ("out", "vin", "en", "sw1g", "sw2g"),
+    "low_precharge": ("out", "vref", "vin", "il", "hs", "sw2g", "en", "done",
+                      "trim0", "trim1", "trim2", "trim3", "trim4"),
+    "restart": ("out", "en", "done", "hs", "sw2g", "vin"),
+    "detector_stuck": ("out", "vin", "il", "hs", "sw2g", "stuck"),
+    "por": ("vlogic", "vin", "en_i", "hs", "sw1g", "sw2g", "done"),
 }
 
 

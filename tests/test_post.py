@@ -215,3 +215,82 @@ def test_startup_without_its_precharge_fails(tmp_path, capsys):
     path = converter(tmp_path / "w.txt", precharge=0.43)
     assert post.main(["post", "startup", str(path)]) == 1
     assert "not at the 0.5 V precharge" in capsys.readouterr().err
+
+
+def test_low_precharge_figures_and_precharge_check(tmp_path, capsys):
+    assert post.main(["post", "low_precharge", str(converter(tmp_path / "w.txt", precharge=0.3))]) == 0
+    assert figures(capsys)["trim_code"] == [9.0]
+    assert post.main(["post", "low_precharge", str(converter(tmp_path / "w.txt", precharge=0.5))]) == 1
+    assert "not at the 0.3 V precharge" in capsys.readouterr().err
+
+
+def test_restart_peak_during_calibration(tmp_path, capsys):
+    # OUT held at 0.6 V until a 20 mV bump at 8 us, inside calibration (1 to 15 us); the larger
+    # swing of the bursts after calibration must not count
+    path = converter(tmp_path / "w.txt", precharge=0.6)
+    data = np.loadtxt(path, skiprows=1)
+    names = path.read_text().splitlines()[0].split()
+    time = data[:, 0]
+    bump = 0.02 * np.exp(-((time - 8e-6) / 0.3e-6) ** 2)
+    data[:, names.index("out")] = np.where(time < 15.5e-6, 0.6 + bump, 0.7)
+    np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.9e")
+    assert post.main(["post", "restart", str(path)]) == 0
+    found = figures(capsys)
+    assert found["out_peak_v"] == pytest.approx([0.62], abs=1e-3)
+    assert found["calibrated_us"] == pytest.approx([14.0], abs=0.01)
+
+
+def stuck_run(path, stuck_at=5e-6):
+    """A pulse at 6 us with SW2 on from 6.1 to 9.1 us, the current falling to -13 mA and OUT
+    dropping by 0.2 V from 0.6 V, after the detector is held at stuck_at."""
+    time = np.arange(0, 12e-6, 1e-9)
+    hs = np.where((time > 6e-6) & (time < 6.1e-6), 1.2, 0.0)
+    sw2g = np.where((time > 6.1e-6) & (time < 9.1e-6), 3.0, 0.0)
+    il = np.where(sw2g > 0, 2e-3 - 15e-3 * (time - 6.1e-6) / 3e-6, 0.0)
+    out = 0.6 - 0.2 * np.clip((time - 7e-6) / 2.1e-6, 0, 1)
+    stuck = np.where(time > stuck_at, 1.0, 0.0)
+    columns = {"time": time, "out": out, "vin": np.full_like(time, 3.0), "il": il, "hs": hs, "sw2g": sw2g, "stuck": stuck}
+    np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns), comments="", fmt="%.9e")
+    return path
+
+
+def test_detector_stuck_figures(tmp_path, capsys):
+    assert post.main(["post", "detector_stuck", str(stuck_run(tmp_path / "w.txt"))]) == 0
+    found = figures(capsys)
+    assert found["sw2_on_us"] == pytest.approx([3.0], abs=0.01)
+    assert found["il_min_ma"] == pytest.approx([-13.0], abs=0.05)
+    assert found["out_drop_mv"] == pytest.approx([200.0], abs=1.0)
+
+
+def test_detector_stuck_without_a_later_pulse_fails(tmp_path, capsys):
+    assert post.main(["post", "detector_stuck", str(stuck_run(tmp_path / "w.txt", stuck_at=7e-6))]) == 1
+    assert "no pulse after the detector is held low" in capsys.readouterr().err
+
+
+def powered(path, release=8e-6, sw2_early=False, done_early=False):
+    """VLOGIC ramps to 1.2 V over 10 us, en_i rises at release, a pulse starts at 11 us."""
+    time = np.arange(0, 12e-6, 1e-9)
+    vlogic = 1.2 * np.clip(time / 10e-6, 0, 1)
+    en_i = np.where(time > release, vlogic, 0.0)
+    hs = np.where((time > 11e-6) & (time < 11.1e-6), 1.2, 0.0)
+    sw2g = np.where(sw2_early & (time > 3e-6) & (time < 3.05e-6), 3.0, 0.0)
+    done = np.where(done_early, vlogic, 0.0)
+    columns = {"time": time, "vlogic": vlogic, "vin": np.full_like(time, 3.0), "en_i": en_i, "hs": hs,
+               "sw1g": np.full_like(time, 3.0), "sw2g": sw2g, "done": done}
+    np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns), comments="", fmt="%.9e")
+    return path
+
+
+def test_por_figures(tmp_path, capsys):
+    assert post.main(["post", "por", str(powered(tmp_path / "w.txt"))]) == 0
+    found = figures(capsys)
+    assert found["release_v"] == pytest.approx([0.96], abs=2e-3)
+    assert found["switch_on_ns"] == [0.0]
+    assert found["done_at_first_pulse"] == [0.0]
+
+
+def test_por_catches_early_switching_and_a_done_state(tmp_path, capsys):
+    assert post.main(["post", "por", str(powered(tmp_path / "w.txt", sw2_early=True, done_early=True))]) == 0
+    found = figures(capsys)
+    assert found["switch_on_ns"] == pytest.approx([50.0], abs=1.5)
+    assert found["done_at_first_pulse"] == [1.0]

@@ -32,7 +32,11 @@ detector's 5-bit trim, so that SW2 opens at zero inductor current with the loop 
 
 The logic's `run` output releases the sequencer once the bias and the comparator have settled,
 and EN low resets the logic, and through `run` the sequencer, at once. The power stage also
-takes EN directly and holds both switches off while it is low.
+takes EN directly and holds both switches off while it is low. A power-on reset on VLOGIC
+(`por`) is combined with EN, so that the macro also starts from reset with EN tied to VLOGIC.
+In DC sweeps of the block at tt, ss_cold and ff_hot it releases at 0.50 to 0.84 V of VLOGIC,
+with up to 70 mV of hysteresis, and draws 0.06 to 0.18 uA from VLOGIC. On a 20 us ramp its
+capacitor delays the release to 0.71 to 1.02 V (block runs at the same corners).
 
 ## Ports
 
@@ -154,6 +158,7 @@ make            # builds the logic and runs the regulation bench at the typical 
 make test       # unit tests, then signoff run on each configuration in signoff/
 make crossings  # block benches at the crossings of the ranges, outside CI (doc/crossings.rst)
 make idle       # idle current over whole no-load pulse periods, some hours of CPU
+make reviews    # whole-circuit runs of the open review items, outside CI (doc/design_review.rst)
 ```
 
 `.ci/run` installs what these commands need and runs `make test`. The figures not met yet,
@@ -166,7 +171,7 @@ prints.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top level `taubuck.spice` |
 | `rtl/` | `cal_ctrl.sv`, the calibration logic |
-| `benches/` | whole-circuit decks, the bias start-up deck, the board around the macro, block decks in `blocks/`, and the crossing corners (`crossings.toml`) |
+| `benches/` | whole-circuit decks, the bias start-up deck, the board around the macro, block decks in `blocks/`, the crossing corners (`crossings.toml`) and the review runs (`reviews.toml`) |
 | `taubuck/` | measurement code called by the benches (`python3 -m taubuck.post BENCH`, `python3 -m taubuck.rails`) and the cost report (`python3 -m taubuck.cost`) |
 | `tests/` | unit tests of the measurement code, and the planted faults in `faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
