@@ -106,20 +106,24 @@ about 100 mV.
 Corner             Fall (us)    Rise (us)    Center (mV)  Start-up      Iq (nA)   cmp_low unbiased
                                                           offset (mV)
 =================  ===========  ===========  ===========  ============  ========  ===============
-tt                 2.11         1.32         4.0          95.3          165       1.20 V
-ss_cold            2.32         1.68         3.2          90.6          106       1.08 V
-ff_hot             1.70         0.98         3.6          110.9         293       1.32 V
-ss_cold_3v3        2.57 *       1.63         4.7          84.7          114       1.32 V
-ff_hot_2v0         1.52         0.99         2.7          116.4         274       1.08 V
-ss_hot             2.05         1.46         3.0          116.1         156       1.32 V
-ff_cold            1.89         1.11         3.9          86.2          200       1.08 V
-ff_passives_wcs    2.27         1.30         4.9          105.9         167       1.08 V
-ss_passives_bcs    1.72         1.25         2.4          93.6          184       1.32 V
+tt                 1.92         1.18         3.7          96.7          178       1.20 V
+ss_cold            2.11         1.52         3.0          91.5          114       1.08 V
+ff_hot             1.55         0.88         3.3          113.1         316       1.32 V
+ss_cold_3v3        2.34         1.47         4.4          85.9          123       1.32 V
+ff_hot_2v0         1.38         0.88         2.5          118.2         296       1.08 V
+ss_hot             1.86         1.31         2.8          117.3         169       1.32 V
+ff_cold            1.72         1.00         3.6          87.8          216       1.08 V
+ff_passives_wcs    2.06         1.16         4.5          107.5         181       1.08 V
+ss_passives_bcs    1.57         1.12         2.2          94.9          198       1.32 V
 =================  ===========  ===========  ===========  ============  ========  ===============
 
 Fall is from OUT rising through VREF to ``cmp_low`` released, and rise the reverse.
 ``cmp_low`` is also asserted at every corner after the comparator is disabled with OUT above
 VREF.
+
+The figures above are from the comparator with its tail raised from 50 to 62 nA, run on their
+own with ``signoff sim benches/crossings.toml comparator`` at each corner. With the 50 nA tail
+the fall took 2.57 us at ss_cold_3v3, over the 2.5 us budget, and 2.32 us at ss_cold.
 
 Zero-crossing detector
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -165,11 +169,13 @@ ss_passives_bcs    4.8               5.1               right
 What fails
 ----------
 
-Three findings at the crossings miss their target, and two at the sign-off corners do.
+Three findings at the crossings missed their target, and two at the sign-off corners did.
+The comparator's has been mended.
 
-- **Comparator delay at ss_cold_3v3.** The fall delay is 2.57 us against 2.5 us, 0.07 us
-  (3%) over. The worst sign-off figure is 2.32 us at ss_cold. VIN sets it. ss_cold with only
-  VIN at 3.3 V gives 2.57 us, and with only VLOGIC at 1.32 V gives 2.32 us.
+- **Comparator delay at ss_cold_3v3 (mended).** The fall delay was 2.57 us against 2.5 us,
+  0.07 us (3%) over, with 2.32 us at ss_cold. VIN set it. ss_cold with only VIN at 3.3 V gave
+  2.57 us, and with only VLOGIC at 1.32 V gave 2.32 us. The tail is now 62 nA, which gives
+  2.34 us at ss_cold_3v3 and adds 12 to 23 nA of quiescent current.
 - **Detector trim span at ss_cold_3v3.** Code 0 reaches only -9.9 mV and code 31 only
   +3.8 mV, 1.1 mV and 0.7 mV short of the span. The step shrinks to 0.44 mV.
 - **Detector delay at ff_hot_2v0, code 0.** The delay is 30.3 ns against 30 ns. Codes 16 and

@@ -80,6 +80,11 @@ Comparator delay of 2.7 and 3.7 us
    the start-up offset devices. The mirror diode was moved to the VREF side so the offset
    devices load the low-impedance node, and the second-stage input device was made smaller.
 
+Comparator delay over budget at slow devices and 3.3 V
+   At the ss_cold_3v3 crossing the fall delay was 2.57 us against 2.5 us, because the tail's
+   50 nA slews the first stage too slowly once VIN is high. The tail mirror is now 2.5/2 of the
+   bias unit (62 nA), which gives 2.34 us there and 1.38 to 2.11 us at the other corners.
+
 Comparator output low for 8 us after enable at ss_cold
    The input-pair wells were tied to the tail, which took about 10 us to charge from 35 nA.
    The wells now go to VIN, and the "bias present" detector was slowed so that ``cmp_low``

@@ -2,7 +2,7 @@
 
 * BIAS
 XMB1 ibias ibias vin vin sg13_hv_pmos w=2u l=4u           ; takes the 50 nA sink
-XMB2 tail ibias vin vin sg13_hv_pmos w=2u l=4u            ; 50 nA tail
+XMB2 tail ibias vin vin sg13_hv_pmos w=2.5u l=4u          ; 62 nA tail, delay under 2.5 us at ss_cold and 3.3 V
 C1 ibias gnd 5f
 
 * INPUT STAGE
