@@ -1,16 +1,30 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
+LAYOUTS := build/gds/polarity_latch.gds
 
-.PHONY: all build unit test regulation valley idle crossings clean
+.PHONY: all build layout pictures unit test regulation valley idle crossings clean
 
 all: regulation
 
-build: build/cal_ctrl.vvp
+build: build/cal_ctrl.vvp layout
 
 build/cal_ctrl.vvp: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ -s cal_ctrl_cosim $(RTL)
+
+# drawn blocks, from the kit's PCells
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	$(KLAYOUT_PYTHON) $< $@
+
+# committed pictures of the drawn blocks
+pictures: $(LAYOUTS)
+	for gds in $(LAYOUTS); do \
+		$(KLAYOUT_PYTHON) layout/snapshot.py $$gds doc/$$(basename $$gds .gds).png || exit 1; \
+	done
 
 # whole circuit at the typical corner, every VIN and load of the regulation rows
 regulation: build

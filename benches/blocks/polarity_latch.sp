@@ -39,6 +39,10 @@ let t_decide_ns_p300 = (tl1-ts1)*1e9
 let t_decide_ns_m300 = (tl2-ts2)*1e9
 let t_decide_ns_p020 = (tl3-ts3)*1e9
 let t_decide_ns_m020 = (tl4-ts4)*1e9
+let t_decide_ns = t_decide_ns_p300
+if t_decide_ns_m300 > t_decide_ns
+  let t_decide_ns = t_decide_ns_m300
+end
 let i_strobe_avg_ua = -ion*1e6
 let i_off_na = -i(Vl)[0]*1e9
 let tran_points = length(time)
@@ -46,6 +50,7 @@ echo t_decide_ns_p300 = $&t_decide_ns_p300
 echo t_decide_ns_m300 = $&t_decide_ns_m300
 echo t_decide_ns_p020 = $&t_decide_ns_p020
 echo t_decide_ns_m020 = $&t_decide_ns_m020
+echo t_decide_ns = $&t_decide_ns
 echo i_strobe_avg_ua = $&i_strobe_avg_ua
 echo i_off_na = $&i_off_na
 echo tran_points = $&tran_points
