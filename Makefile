@@ -46,7 +46,7 @@ idle: build
 CROSSINGS := benches/crossings.toml
 CROSSINGS_LIST = $(PYTHON) -c 'import sys, tomllib; print(" ".join(item["name"] for item in tomllib.load(open("$(CROSSINGS)", "rb"))[sys.argv[1]]))'
 
-crossings:
+crossings: layout
 	@rm -rf build/crossings; mkdir -p build/crossings; \
 	benches=$$($(CROSSINGS_LIST) bench); corners=$$($(CROSSINGS_LIST) corner); \
 	passed=0; failed=""; \

@@ -106,6 +106,36 @@ A subcircuit parameter named ``ln``
    ngspice read it as the logarithm and the deck did not run. The length parameters are now
    ``lenp`` and ``lenn``.
 
+Layout
+------
+
+Polarity latch too slow once drawn
+   The first extraction of the drawn latch decided a 0.3 V swing in 12.4 ns at ss_cold
+   against 10 ns, where the schematic had given 9.0 ns. The decision itself was done within
+   2 ns of the strobe. The hold stage took the rest, because its weak NMOS (XN1, XN3, w=0.5u
+   l=2u) discharged ``q`` and ``qb``, which now carried 5 to 9 fF of wiring against the 1 fF
+   estimated, and 2.1 fF between the two. Letting nets that do not overlap share a track cut
+   the channel from ten tracks to seven and the delay to 11.0 ns. XN1 and XN3 are now l=1u,
+   which gives 8.2 ns at ss_cold and at most 5.2 ns at the crossings.
+
+Polarity latch wrong at -20 mV
+   The first extraction gave the wrong polarity at -20 mV at tt and ff_hot. The ``clkb`` track
+   ran beside ``dl`` only (2.5 fF, against 0.6 fF to ``dg``), so the falling clock pulled one
+   side of the latch down as it started and acted as an offset of more than 20 mV. ``clkb``
+   now lies between ``dl`` and ``dg``, with ``glx`` and ``gref`` outside them, and the
+   polarity is right at every corner and crossing.
+
+Buried layer slivers under the N-well taps
+   The kit's deck grows a buried layer 1 um inside any wide NWell and adds the one that each
+   ntap1 PCell draws. Where a tap stood near the NWell edge the two left strips under 1 um
+   (NBL.a). The NWell now extends 1.3 um past every tap, which also meets the 0.62 um tie
+   enclosure inside thick oxide (NW.e1).
+
+Metal3 short of its vias
+   The first Metal3 drops started at the lower edge of their Via2, not above it, and DRC
+   reported the end-cap enclosure (M3.c1). Magic still joined the abutting shapes, so LVS
+   passed. The drops now overlap the via by the full end cap.
+
 Benches
 -------
 

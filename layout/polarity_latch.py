@@ -266,8 +266,8 @@ def main(path):
         if net in ends:
             x, y = ends[net], track_y[net]
         else:
-            x, y = 0.45, max(top.values()) + PITCH
-            drawing.box(METAL2, 0.15, y - 0.1, 0.95, y + 0.1)
+            x, y = width - 0.55, max(top.values()) + PITCH
+            drawing.box(METAL2, x - 0.4, y - 0.1, x + 0.4, y + 0.1)
         drawing.box(METAL2_PIN, x - 0.15, y - 0.1, x + 0.15, y + 0.1)
         drawing.label(METAL2_PIN, net, x, y)
         drawing.label(METAL2_TEXT, net, x, y)

@@ -9,7 +9,7 @@ LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayou
 HIDDEN = {(44, 0), (51, 0), (63, 0), (40, 0), (32, 0)}
 
 
-def main(gds, png, width=900):
+def main(gds, png, width=720):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(LAYERS)
@@ -17,8 +17,8 @@ def main(gds, png, width=900):
     for layer in view.each_layer():
         if (layer.source_layer, layer.source_datatype) in HIDDEN:
             layer.visible = False
-    view.zoom_fit()
-    box = view.active_cellview().cell.dbbox()
+    box = view.active_cellview().cell.dbbox().enlarged(1.5, 0.5)
+    view.zoom_box(box)
     height = int(width * box.height() / box.width())
     view.save_image(png, width, height)
 

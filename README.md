@@ -51,12 +51,14 @@ takes EN directly and holds both switches off while it is low.
 
 ## Results
 
-Every block is transistors on sg13_hv devices with estimated wire loads, the logic is its RTL
-co-simulated in ngspice, and nothing is drawn yet, so every figure is from the schematic. The
-limits are the specification's. The corners are those of `signoff/corners.toml`.
+Every block is transistors on sg13_hv devices, and the logic is its RTL co-simulated in
+ngspice. The polarity latch is drawn (`doc/layout.rst`) and simulates as its extracted layout;
+the other blocks carry estimated wire loads. The limits are the specification's. The corners
+are those of `signoff/corners.toml`.
 
 The figures below come from the sign-off run of CI on a clean clone of commit 2353d88 (run F,
-`.ci/run`, 8 cores), except where the run column names another. Every ff_hot whole-circuit run
+`.ci/run`, 8 cores), except where the run column names another. Run F predates the drawn latch,
+so its whole-circuit figures are from the schematic latch. Every ff_hot whole-circuit run
 of regulation and startup stopped with "timestep too small" (see the design failures), so
 those rows have no ff_hot figure yet and stand in `signoff/pending`.
 
@@ -79,6 +81,7 @@ those rows have no ff_hot figure yet and stand in `signoff/pending`.
 | Inductor peak of the pulses of a three-pulse burst, on-time generator | 2 mA +-20% | 1.65 mA (2.0 V) and 1.92 to 1.97 mA (3.3 V) at tt; 2.05 and 2.42 mA at ss_cold; 1.57 to 1.62 mA at ff_hot, 2.0 V | schematic, `signoff sim signoff/taubuck.toml ontime`, each corner |
 | Lowest and highest internal node of the power stage over a pulse | within 150 mV of its rails | -107 to +54 mV at every corner and VIN end | schematic, `signoff sim signoff/taubuck.toml pulse_rails`, each corner |
 | Efficiency at typical (stretch) | at least 70% | 71.2% | schematic, run F |
+| Polarity latch, strobe to decided `late` for a 0.3 V swing (row decision of `signoff/polarity_latch.toml`) | at most 10 ns | 4.64 ns at tt, 8.24 ns at ss_cold, 3.27 ns at ff_hot | extracted layout, `signoff run signoff/polarity_latch.toml` |
 
 Run E is a first `.ci/run` of commit 23d3a93 on a clean clone, stopped once its regulation
 runs had given these figures. CI now bounds the light-load runs of the valley rows, and
@@ -152,6 +155,8 @@ The project needs these tools, all installed on the project's machines:
 ```
 make            # builds the logic and runs the regulation bench at the typical corner
 make test       # unit tests, then signoff run on each configuration in signoff/
+make layout     # draws the polarity latch into build/gds (doc/layout.rst)
+make pictures   # redraws doc/polarity_latch.png from the GDS
 make crossings  # block benches at the crossings of the ranges, outside CI (doc/crossings.rst)
 make idle       # idle current over whole no-load pulse periods, some hours of CPU
 ```
@@ -169,5 +174,6 @@ prints.
 | `benches/` | whole-circuit decks, the bias start-up deck, the board around the macro, block decks in `blocks/`, and the crossing corners (`crossings.toml`) |
 | `taubuck/` | measurement code called by the benches (`python3 -m taubuck.post BENCH`, `python3 -m taubuck.rails`) and the cost report (`python3 -m taubuck.cost`) |
 | `tests/` | unit tests of the measurement code, and the planted faults in `faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review, the design failures and the crossing runs |
+| `layout/` | the klayout.db script that draws the polarity latch, and the script that pictures a GDS |
+| `signoff/` | the sign-off configurations (the macro in `taubuck.toml`, the drawn latch in `polarity_latch.toml`), the locked limits and the pending list |
+| `doc/` | the design review, the design failures, the crossing runs and the drawn blocks |
