@@ -45,8 +45,8 @@ others on Metal2. ``vin`` has no device in the schematic and is a labelled Metal
 Results
 ~~~~~~~
 
-All figures are from ``signoff run signoff/polarity_latch.toml`` on the layout commit, on the
-netlist that Magic extracts from the GDS (capacitance only).
+The figures are from ``signoff run signoff/polarity_latch.toml`` on a clean clone of commit
+2f445ad, on the netlist that Magic extracts from the GDS (capacitance only).
 
 =============================================  ===========================================  =============
 Figure                                         Result                                       Limit
@@ -58,7 +58,10 @@ Area                                           511 um²
 Decision for a 0.3 V swing (row ``decision``)  4.64 ns tt, 8.24 ns ss_cold, 3.27 ns ff_hot  at most 10 ns
 =============================================  ===========================================  =============
 
-The crossing corners are in ``crossings.rst``. The layout fault
+In the whole circuit, a start-up run at tt and 2.0 V with the extracted latch
+(``signoff sim signoff/taubuck.toml startup --corner tt --at vdd=2.0 --samples 0``, commit
+2f445ad) calibrated in 35.8 us to code 21, with SW2 opening at +15 to +30 uA and a valley of
+-4.3 mV. The crossing corners are in ``crossings.rst``. The layout fault
 ``tests/faults/polarity_latch_tail_bar_missing.patch`` leaves the tail's two gate fingers
 unjoined, and LVS catches it.
 
@@ -69,3 +72,5 @@ Not covered
   matched wiring only.
 - Antenna rules and density, which the sign-off deck does not run on this cell.
 - Wire resistance. The extraction is capacitance only.
+- The whole circuit with the extracted latch at ss_cold and ff_hot, and every whole-circuit
+  bench but the one start-up run above.

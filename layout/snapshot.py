@@ -5,7 +5,7 @@ import klayout.lay as lay
 
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
-# Markers that the PCells draw and that only clutter the picture
+# thick oxide and PCell markers, which only clutter the picture
 HIDDEN = {(44, 0), (51, 0), (63, 0), (40, 0), (32, 0)}
 
 
