@@ -1,16 +1,30 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
+LAYOUTS := build/gds/polarity_latch.gds
 
-.PHONY: all build unit test regulation valley idle reviews crossings clean
+.PHONY: all build layout pictures unit test regulation valley idle reviews crossings clean
 
 all: regulation
 
-build: build/cal_ctrl.vvp
+build: build/cal_ctrl.vvp layout
 
 build/cal_ctrl.vvp: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ -s cal_ctrl_cosim $(RTL)
+
+# drawn blocks, from the kit's PCells
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	$(KLAYOUT_PYTHON) $< $@
+
+# committed pictures of the drawn blocks
+pictures: $(LAYOUTS)
+	for gds in $(LAYOUTS); do \
+		$(KLAYOUT_PYTHON) layout/snapshot.py $$gds doc/$$(basename $$gds .gds).png || exit 1; \
+	done
 
 # whole circuit at the typical corner, every VIN and load of the regulation rows
 regulation: build
@@ -39,7 +53,7 @@ reviews: build
 CROSSINGS := benches/crossings.toml
 CROSSINGS_LIST = $(PYTHON) -c 'import sys, tomllib; print(" ".join(item["name"] for item in tomllib.load(open("$(CROSSINGS)", "rb"))[sys.argv[1]]))'
 
-crossings:
+crossings: layout
 	@rm -rf build/crossings; mkdir -p build/crossings; \
 	benches=$$($(CROSSINGS_LIST) bench); corners=$$($(CROSSINGS_LIST) corner); \
 	passed=0; failed=""; \
