@@ -124,6 +124,15 @@ time points, and how many fall inside each pulse and in each quiet microsecond.
 | F, idle, bounded | 30 us | 36,928 | 18 | 1,071 | 625 | 6.8 |
 | G, the whole `.ci/run` of c0d1307 | | | | | | exit 0, SIGNOFF OPEN; started 15:23, ended by 16:12 (under 49 minutes of wall time); CPU not read |
 | F, the whole `.ci/run` | | | | | | 381 CPU minutes, 50 minutes of wall time on 8 cores |
+| H1, regulation at tt, 3.0 V, 6.5 kohm (uic) | 65.5 us | 62,324 | 25 | 1,078 | 558 | 6.0 |
+| H2, startup at tt, 3.3 V (uic) | 65.7 us | 86,393 | 49 | 1,039 | 589 | 7.8 |
+| H3, por at tt, ss_cold and ff_hot | 21.5 to 29.8 us | 13,543 to 18,234 | 1 | 809 to 889 | 573 to 580 | 0.9 to 1.2 |
+| R1 and R2, the five review runs of `make reviews` at tt | 34.6 to 140 us | 39,098 to 152,236 | 17 to 99 | 1,012 to 1,123 | 542 to 647 | 3.8 to 16.8 |
+
+Runs H are `signoff sim` runs of single benches on the tree of commit a301119 (the power-on
+reset, the SW2 shifter capacitor and the 62 nA comparator tail, with the schematic latch), and
+runs R1 and R2 are those of the design review's section on review runs. Four to six
+simulations shared the 8 cores, and a time point cost about 5.7 ms.
 
 Runs D are development runs of the regulation bench at tt and 3.0, 2.0 and 3.3 V (D1 to D3)
 and of the startup bench at tt and 2.0 and 3.3 V (D4, D5), on this tree's netlists with
