@@ -129,9 +129,9 @@ time points, and how many fall inside each pulse and in each quiet microsecond.
 | H3, por at tt, ss_cold and ff_hot | 21.5 to 29.8 us | 13,543 to 18,234 | 1 | 809 to 889 | 573 to 580 | 0.9 to 1.2 |
 | R1 and R2, the five review runs of `make reviews` at tt | 34.6 to 140 us | 39,098 to 152,236 | 17 to 99 | 1,012 to 1,123 | 542 to 647 | 3.8 to 16.8 |
 
-Runs H are `signoff sim` runs of single benches on the tree of commit a301119 (the power-on
-reset, the SW2 shifter capacitor and the 62 nA comparator tail, with the schematic latch), and
-runs R1 and R2 are those of the design review's section on review runs. Four to six
+Runs H are `signoff sim` runs of single benches with the power-on reset and the SW2 shifter
+capacitor, and the schematic latch: H1 on commit a301119 (with the 62 nA comparator tail), H2
+on 878b8d9 and H3 on db3c338. Runs R1 and R2 are those of the design review's section on review runs. Four to six
 simulations shared the 8 cores, and a time point cost about 5.7 ms.
 
 Runs D are development runs of the regulation bench at tt and 3.0, 2.0 and 3.3 V (D1 to D3)
