@@ -131,8 +131,8 @@ time points, and how many fall inside each pulse and in each quiet microsecond.
 
 Runs H are `signoff sim` runs of single benches with the power-on reset and the SW2 shifter
 capacitor, and the schematic latch: H1 on commit a301119 (with the 62 nA comparator tail), H2
-on 878b8d9 and H3 on db3c338. Runs R1 and R2 are those of the design review's section on review runs. Four to six
-simulations shared the 8 cores, and a time point cost about 5.7 ms.
+on 878b8d9 and H3 on db3c338. Runs R1 and R2 are those of the design review's section on review
+runs. Four to six simulations shared the 8 cores, and a time point cost about 5.7 ms.
 
 Runs D are development runs of the regulation bench at tt and 3.0, 2.0 and 3.3 V (D1 to D3)
 and of the startup bench at tt and 2.0 and 3.3 V (D4, D5), on this tree's netlists with
