@@ -1,24 +1,25 @@
 .subckt zcd vin vlogic gnd ibias lx zcd_en trim4 trim3 trim2 trim1 trim0 zc
 
 * BIAS
-* The reference mirrors are kept small so that the 100 nA diode recovers quickly from the
-* drain kick when the branches are switched on.
+* The 100 nA mirror is kept small so that its diode recovers quickly from the drain kick when
+* the branches are switched on. The trim reference and PD are longer for matching, and PD
+* runs at 500 nA so that pbias still slews into place within the dead time.
 XP0 ibias ibias vin vin sg13_hv_pmos w=1u l=2u ng=1 $ 100 nA diode
 XPM nref ibias vin vin sg13_hv_pmos w=2.5u l=2u ng=1 $ 2.5x, 250 nA
-XNR nref nref nrs gnd sg13_hv_nmos w=1.5u l=1u ng=5 $ 5 trim units
+XNR nref nref nrs gnd sg13_hv_nmos w=1.5u l=3u ng=5 $ 5 trim units, unit L as the array
 XSR nrs zcd_en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ enable switch
-XNM pbias nref nms gnd sg13_hv_nmos w=1.5u l=1u ng=5 $ 1x, 250 nA
+XNM pbias nref nms gnd sg13_hv_nmos w=3u l=3u ng=10 $ 10 trim units, 500 nA
 XSM nms zcd_en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ enable switch
-XPD pbias pbias vin vin sg13_hv_pmos w=0.3u l=0.6u ng=1 $ 250 nA, strong inversion
+XPD pbias pbias vin vin sg13_hv_pmos w=0.6u l=1u ng=1 $ 500 nA, L of P1 and P2
 C1 ibias gnd 3f
 C2 nref gnd 5f
 C3 pbias gnd 5f
 
 * COMMON-GATE INPUT PAIR
-XP1 out1 pbias vin vin sg13_hv_pmos w=4.4u l=0.6u ng=2 $ 14.7x of PD
-XP2 vc pbias vin vin sg13_hv_pmos w=5u l=0.6u ng=2 $ 16.7x, sets code 31 near +4.5 mV
-XM1 out1 vb s1 gnd sg13_hv_nmos w=6u l=0.6u ng=2 $ shared drain, low out1 load
-XM2 vb vb s2 gnd sg13_hv_nmos w=6u l=0.6u ng=2 $ matched to M1
+XP1 out1 pbias vin vin sg13_hv_pmos w=4.4u l=1u ng=4 $ 7.3x of PD, 3.7 uA; 1 um for matching
+XP2 vc pbias vin vin sg13_hv_pmos w=5.1u l=1u ng=4 $ 8.5x, sets code 31 near +6 mV
+XM1 out1 vb s1 gnd sg13_hv_nmos w=10u l=1u ng=2 $ 10 um2 for matching; wider slows out1
+XM2 vb vb s2 gnd sg13_hv_nmos w=10u l=1u ng=2 $ matched to M1, interdigitated
 XMX vc vc vb gnd sg13_hv_nmos w=6u l=0.6u ng=2 $ clamp gate, one Vgs above vb
 * The follower holds out1 about 0.1 V under vb below threshold, so out1 swings only about
 * 0.2 V to trip M5. Its leakage at the trip point shifts the threshold by under 1 mV.
@@ -46,11 +47,11 @@ XIP3 tb3 trim3 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1 $ minimum
 XIN3 tb3 trim3 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
 XIP4 tb4 trim4 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1 $ minimum
 XIN4 tb4 trim4 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
-XT0 vb nref t0 gnd sg13_hv_nmos w=0.3u l=1u ng=1 $ unit, 1/5 of NR
-XT1 vb nref t1 gnd sg13_hv_nmos w=0.6u l=1u ng=2 $ 2 units
-XT2 vb nref t2 gnd sg13_hv_nmos w=1.2u l=1u ng=4 $ 4 units
-XT3 vb nref t3 gnd sg13_hv_nmos w=2.4u l=1u ng=8 $ 8 units
-XT4 vb nref t4 gnd sg13_hv_nmos w=4.8u l=1u ng=16 $ 16 units
+XT0 vb nref t0 gnd sg13_hv_nmos w=0.3u l=3u ng=1 $ unit, 50 nA, long for matching
+XT1 vb nref t1 gnd sg13_hv_nmos w=0.6u l=3u ng=2 $ 2 units
+XT2 vb nref t2 gnd sg13_hv_nmos w=1.2u l=3u ng=4 $ 4 units
+XT3 vb nref t3 gnd sg13_hv_nmos w=2.4u l=3u ng=8 $ 8 units
+XT4 vb nref t4 gnd sg13_hv_nmos w=4.8u l=3u ng=16 $ 16 units
 XB0 t0 tb0 tcom gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ bit switch
 XB1 t1 tb1 tcom gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ bit switch
 XB2 t2 tb2 tcom gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ bit switch
@@ -69,9 +70,9 @@ XR5 vlogic out2 gnd rhigh w=0.5u l=100u $ 300 kohm, 2 uA at the trip point
 C9 out2 gnd 2f
 
 * OUTPUT LOGIC
-XP6 n2 out2 vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1 $ light load on out2
-XN6 n2 out2 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ light load on out2
-XP7 n3 n2 vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1 $ NAND with enable
+XP6 n2 out2 vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1 $ subthreshold at ss_cold, so 2x
+XN6 n2 out2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ ratio kept with XP6
+XP7 n3 n2 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1 $ light load on n2
 XP8 n3 zcd_en vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1 $ NAND with enable
 XN7 n3 n2 n4 gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair
 XN8 n4 zcd_en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair

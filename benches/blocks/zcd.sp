@@ -27,7 +27,7 @@ Rt1 t1s t1 1k
 Rt0 t0s t0 1k
 
 * LX: PHASE A, DEAD TIME, THEN SW2 RAMP AT 60 UV/NS
-Vsw sw 0 dc 0 pwl(0 {vdd} 150n {vdd} 152n -0.5 157n -0.5 158n -0.02 658n 0.01)
+Vsw sw 0 dc 0 pwl(0 {vdd} 150n {vdd} 152n -0.5 157n -0.5 158n -0.02 858n 0.022)
 Rsw sw lx 10
 Clx lx 0 1.5p
 
@@ -38,12 +38,12 @@ Czc zc 0 10f
 foreach c 0 16 31
   alterparam code = $c
   reset
-  dc Vsw -0.02 0.01 50u
+  dc Vsw -0.02 0.022 50u
   meas dc ths when v(zc)=v(half) rise=1
   let th_static_mv = ths*1e3
   echo th_static_mv_c$c = $&th_static_mv
   set thsv = $&ths
-  tran 0.2n 640n
+  tran 0.2n 840n
   meas tran tlow when v(zc)=v(half) fall=1 td=100n
   meas tran tzc when v(zc)=v(half) rise=1 td=158n
   meas tran thd find v(lx) at=tzc
