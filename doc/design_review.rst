@@ -301,7 +301,9 @@ the circuit and its benches, and each has the cover named beside it.
        +704 to +720 uA, and sample 5 gives +213 to +225 uA on code 15. Samples 1 and 8 end on
        codes 1 and 0. The detector's offset spread with mismatch is wider than the -11 to
        +4.5 mV trim span, and row ``trim_code`` runs only at the corners without mismatch.
-     - Not mended yet. The trim span or its step must grow, or the input pair's offset must
-       shrink (larger devices, common-centroid layout), and the search must report a
-       saturated code.
-     - Row ``zcd_current_mismatch`` (pending with these figures).
+     - The input pair is now 10u/1u, P1, P2 and PD are 1 um long, and the trim units 3 um
+       long, which takes the offset sigma at code 16 from 3.5 to 1.95 mV (block bench, 30
+       samples at tt). The eight startup samples end on codes 1 to 29 with izcd +10 to
+       +98 uA. Sample 1 draws M1 4.1 sigma low and still ends on code 1. The search does not
+       yet report a saturated code.
+     - Row ``zcd_current_mismatch``, met on the schematic.

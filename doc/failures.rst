@@ -86,6 +86,36 @@ False detector pulse after the dead time
    The -0.5 V overload on LX collapsed the bias of the clamp, and the output overshot on
    recovery. The clamp drain was moved to VIN.
 
+Detector offset wider than its trim span (DR25)
+   With mismatch, one startup sample saturated at code 31 and another ended 213 uA late on
+   code 15. The block bench with 30 mismatch samples at tt put the code 16 threshold at a
+   sigma of 3.5 mV, where the span allows about 2 mV. A sweep of each device by one sigma of
+   the kit's Vt mismatch (7 mV um for the NMOS, 4.5 mV um for the PMOS) showed M1 and M2
+   (6u/0.6u) at 2.9 mV each, P1 and P2 (L=0.6u) at 1.2 to 1.3 mV each, and the trim gain
+   through NM and PD at up to 1.8 mV at code 0. The trim units (0.3u/1u, in weak inversion)
+   gave the step from code 15 to 16 a sigma of 0.94 mV against its 0.44 mV nominal value,
+   which explains the sample that ended far from zero on a mid code. M1 and M2 are now
+   10u/1u, P1, P2 and PD are 1 um long, and the trim units, NR and NM are 3 um long. The code
+   16 sigma is 1.95 mV over 30 samples, and the sweep gives the step from code 15 to 16 a
+   sigma of 0.42 mV against 0.52 mV nominal. The eight startup samples now end on codes 1 to
+   29 with izcd between +10 and +98 uA. Sample 1 still ends on code 1, because its M1 is drawn
+   4.1 sigma low (-9.1 mV), which moves its threshold up by 8 mV.
+
+Bias too slow after enable with long current sources
+   The first resize made P1 and P2 2 um long with PD still at 250 nA. pbias then slewed for
+   more than 100 ns after enable and the delay at tt rose to 85 ns at code 0. P1, P2 and PD
+   are now 1 um long and PD runs at 500 nA. Trim units 6 um long were also tried. With NR
+   switched by the enable, nref settled from VIN so slowly that the VIN current rose by
+   4 uA. With NR always on, the sinks pulled vb down before P2 came up, and code 0 became
+   2 ns slower than code 16. They stay 3 um long.
+
+Detector delay at ss_cold set by the first inverter
+   The larger pair slowed the first stage, and the detector delay at ss_cold reached 30.9 ns.
+   At VLOGIC 1.08 V and 0 C the first inverter trips with both HV devices below threshold,
+   and it took 14 ns of the delay there against 3 ns at ff_hot. A stronger clamp or a wider
+   M5 made ff_hot faster and ss_cold slower. XP6 and XN6 are now doubled and XP7, which loads
+   n2, is halved. The delay at ss_cold is 29.3 to 29.7 ns.
+
 On-time resistor
    An rhigh resistor (+-25% sheet, -2300 ppm/K) gave 2.93 mA at ss_cold and 1.74 mA at ff_hot.
    A 2 Mohm rppd carried about 330 fF of distributed capacitance and made the ramp too slow.

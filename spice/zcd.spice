@@ -3,7 +3,7 @@
 * BIAS
 * The 100 nA mirror is kept small so that its diode recovers quickly from the drain kick when
 * the branches are switched on. The trim reference and PD are longer for matching, and PD
-* runs at 500 nA so that pbias still slews into place within the dead time.
+* runs at 500 nA so that pbias settles within phase A.
 XP0 ibias ibias vin vin sg13_hv_pmos w=1u l=2u ng=1 $ 100 nA diode
 XPM nref ibias vin vin sg13_hv_pmos w=2.5u l=2u ng=1 $ 2.5x, 250 nA
 XNR nref nref nrs gnd sg13_hv_nmos w=1.5u l=3u ng=5 $ 5 trim units, unit L as the array
@@ -16,10 +16,10 @@ C2 nref gnd 5f
 C3 pbias gnd 5f
 
 * COMMON-GATE INPUT PAIR
-XP1 out1 pbias vin vin sg13_hv_pmos w=4.4u l=1u ng=4 $ 7.3x of PD, 3.7 uA; 1 um for matching
+XP1 out1 pbias vin vin sg13_hv_pmos w=4.4u l=1u ng=4 $ 7.3x of PD, 3.7 uA, long for matching
 XP2 vc pbias vin vin sg13_hv_pmos w=5.1u l=1u ng=4 $ 8.5x, sets code 31 near +6 mV
-XM1 out1 vb s1 gnd sg13_hv_nmos w=10u l=1u ng=2 $ 10 um2 for matching; wider slows out1
-XM2 vb vb s2 gnd sg13_hv_nmos w=10u l=1u ng=2 $ matched to M1, interdigitated
+XM1 out1 vb s1 gnd sg13_hv_nmos w=10u l=1u ng=2 $ 10 um2 for matching, wider slows out1
+XM2 vb vb s2 gnd sg13_hv_nmos w=10u l=1u ng=2 $ matched to M1, common centroid
 XMX vc vc vb gnd sg13_hv_nmos w=6u l=0.6u ng=2 $ clamp gate, one Vgs above vb
 * The follower holds out1 about 0.1 V under vb below threshold, so out1 swings only about
 * 0.2 V to trip M5. Its leakage at the trip point shifts the threshold by under 1 mV.
