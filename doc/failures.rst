@@ -87,19 +87,20 @@ False detector pulse after the dead time
    recovery. The clamp drain was moved to VIN.
 
 Detector offset wider than its trim span (DR25)
-   With mismatch, one startup sample saturated at code 31 and another ended 213 uA late on
-   code 15. The block bench with 30 mismatch samples at tt put the code 16 threshold at a
+   With mismatch, one startup sample saturated at code 31 and another opened SW2 213 uA early
+   on code 15. The block bench with 30 mismatch samples at tt put the code 16 threshold at a
    sigma of 3.5 mV, where the span allows about 2 mV. A sweep of each device by one sigma of
    the kit's Vt mismatch (7 mV um for the NMOS, 4.5 mV um for the PMOS) showed M1 and M2
    (6u/0.6u) at 2.9 mV each, P1 and P2 (L=0.6u) at 1.2 to 1.3 mV each, and the trim gain
    through NM and PD at up to 1.8 mV at code 0. The trim units (0.3u/1u, in weak inversion)
-   gave the step from code 15 to 16 a sigma of 0.94 mV against its 0.44 mV nominal value,
-   which explains the sample that ended far from zero on a mid code. M1 and M2 are now
-   10u/1u, P1, P2 and PD are 1 um long, and the trim units, NR and NM are 3 um long. The code
-   16 sigma is 1.95 mV over 30 samples, and the sweep gives the step from code 15 to 16 a
-   sigma of 0.42 mV against 0.52 mV nominal. The eight startup samples now end on codes 1 to
-   29 with izcd between +10 and +98 uA. Sample 1 still ends on code 1, because its M1 is drawn
-   4.1 sigma low (-9.1 mV), which moves its threshold up by 8 mV.
+   gave the step from code 15 to 16 a sigma of 0.94 mV against its 0.44 mV nominal value, which
+   fits the sample that ended far from zero on a mid code. M1 and M2 are now 10u/1u, P1, P2 and
+   PD are 1 um long, and the trim units, NR and NM are 3 um long. Over 30 samples the code 16
+   sigma is now 1.95 mV, and the step from code 15 to 16 has a sigma of 0.44 mV and spans -0.44
+   to +1.40 mV, so a sample that calibrates at that carry can still end about 140 uA from its
+   target at 10 ohm. The eight startup samples end on codes 1 to 29 with izcd between +10 and
+   +98 uA. Sample 1 still ends on code 1, because its M1 is drawn 4.1 sigma low (-9.1 mV),
+   which moves its threshold up by 8 mV.
 
 Bias too slow after enable with long current sources
    The first resize made P1 and P2 2 um long with PD still at 250 nA. pbias then slewed for
