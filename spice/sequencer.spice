@@ -7,8 +7,9 @@ XCB vlogic ibias cap_cmim w=7u l=7u                          $ holds bias agains
 * INPUT INVERSIONS
 XIEP enb en vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
 XIEN enb en gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
-XIZP zcb zc vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1
-XIZN zcb zc gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XIZP zcb zc vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1     $ small against its load
+XIZN zcb zc gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XCZB zcb gnd cap_cmim w=2u l=2u                         $ zc edges are fast and would kick zcb past the rails
 
 * PULSE STATE
 * Two state nodes step through a Gray code, one change at each step: idle (vn high, u low),
@@ -24,6 +25,7 @@ XGC2 gc arm gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
 * end of phase B: detector after the blanking, the timeout, or en low
 XVB vz blankb vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1
 XVZ vn zcb vz vlogic sg13_hv_pmos w=2u l=0.45u ng=1
+XCVZ vz gnd cap_cmim w=4u l=4u                          $ takes the charge of XVZ as zc falls
 XVT vn tmob vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1    $ weaker than XFS, so the flag is set first
 XVE vn en vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1
 XVFP v vn vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
@@ -35,6 +37,7 @@ XVKN vn v gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1           $ weak hold
 XUS u xb vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1
 XUR1 u vn ur gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XUR2 ur sw2_off gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XCUR ur gnd cap_cmim w=3u l=3u                          $ takes the charge of XUR2 as SW2 closes
 XUE u enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XUFP ub u vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
 XUFN ub u gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
@@ -43,8 +46,8 @@ XUKN u ub gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1           $ weak hold
 
 * OUTPUTS
 * The order in each stack keeps its middle node from floating at a rail while a gate moves.
-XHP1 h1 u vlogic vlogic sg13_hv_pmos w=4u l=0.45u ng=1      $ hs_on = not vn and not u
-XHP2 hs_on vn h1 vlogic sg13_hv_pmos w=4u l=0.45u ng=1
+XHP1 h1 vn vlogic vlogic sg13_hv_pmos w=4u l=0.45u ng=1     $ hs_on = not vn and not u
+XHP2 hs_on u h1 vlogic sg13_hv_pmos w=4u l=0.45u ng=1       $ u next to hs_on, so its fall does not couple into vn
 XHN1 hs_on vn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XHN2 hs_on u gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XLP1 l1 vn vlogic vlogic sg13_hv_pmos w=4u l=0.45u ng=1     $ ls_on = not vn and u
@@ -96,15 +99,18 @@ XWOP ready waitb vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1
 XWON ready waitb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
 * STROBE
-* Two ramps from pulse_done, one to open the strobe and a slower one to close it. They are not
-* starved from the bias, to keep their nodes small, and each draws about 1 uA for a few ns.
-XSS1 cs1 gnd pulse_done vlogic sg13_hv_pmos w=0.5u l=1.3u ng=1  $ strobe start
+* Two ramps rise once zcd_en falls at the end of a pulse, one to open the strobe and a slower
+* one to close it. Each is an inverter with a short pull-up into a MIM capacitor: a long
+* pull-up would draw its channel charge from the ramp as it turns on and pull it below ground.
+XSS1 cs1 zcd_en vlogic vlogic sg13_hv_pmos w=0.3u l=1u ng=1    $ strobe start
 XSR1 cs1 zcd_en gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
-XSS2 cs2 gnd pulse_done vlogic sg13_hv_pmos w=0.5u l=4.5u ng=1  $ strobe end
+XCS1 cs1 gnd cap_cmim w=2u l=2u
+XSS2 cs2 zcd_en vlogic vlogic sg13_hv_pmos w=0.3u l=1u ng=1    $ strobe end
 XSR2 cs2 zcd_en gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
-XSLP sl cs1 vlogic vlogic sg13_hv_pmos w=0.5u l=1u ng=1
+XCS2 cs2 gnd cap_cmim w=4.3u l=4.3u
+XSLP sl cs1 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1
 XSLN sl cs1 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
-XSHP sh cs2 vlogic vlogic sg13_hv_pmos w=0.5u l=1u ng=1
+XSHP sh cs2 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1
 XSHN sh cs2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XSEP se sh vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
 XSEN se sh gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
@@ -138,6 +144,7 @@ XAIP qa q vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
 XAIN qa q gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
 XAS arm cal_pulse qa vlogic sg13_hv_pmos w=1u l=0.45u ng=1        $ passes qa, no stack node
 XAR arm q gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XAK arm cal_pulse gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1  $ keeps arm low after a pulse
 
 * WIRE LOADS
 C1 x gnd 3f

@@ -1,7 +1,8 @@
 pulse rails: internal nodes of the power stage and the sequencer over the first pulse, against ground and their own rails
 * SUPPLIES
-Vin vin 0 {vdd}
-Vlog vlogic 0 {vlogic}
+* Both rails ramp up from zero, so the operating point is that of the unpowered circuit.
+Vin vin 0 pwl(0 0 0.5u {vdd})
+Vlog vlogic 0 pwl(0 0 0.5u {vlogic})
 
 * STIMULI
 * the sequencer is released once the bias has settled, as the logic's run output does
