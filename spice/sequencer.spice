@@ -16,12 +16,17 @@ XCZB zcb gnd cap_cmim w=2u l=2u                         $ zc edges are fast and 
 * phase A (vn low), phase B (vn low, u high), then SW2 opening (u high) until sw2_off.
 * Each node is driven only while its set or reset term is true and a weak inverter holds it
 * otherwise. The set and reset terms of a node never overlap.
+* Every stack node that can float at a rail carries a MIM capacitor. A device that turns off
+* leaves half of its channel charge there, and on a node of a few fF one Newton step at the
+* 2 ns time step can reach tens of volts, where the PSP model returns NaN.
 
 * start: vn falls on a request once the wait has passed, or on an armed calibration pulse
 XGR1 vn cmp_low gr gnd sg13_hv_nmos w=2u l=0.45u ng=1
 XGR2 gr ready gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+XCGR gr gnd cap_cmim w=3u l=3u
 XGC1 vn cal_pulse gc gnd sg13_hv_nmos w=2u l=0.45u ng=1
 XGC2 gc arm gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+XCGC gc gnd cap_cmim w=3u l=3u
 * end of phase B: detector after the blanking, the timeout, or en low
 XVB vz blankb vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1
 XVZ vn zcb vz vlogic sg13_hv_pmos w=2u l=0.45u ng=1
@@ -45,21 +50,23 @@ XUKP u ub vlogic vlogic sg13_hv_pmos w=0.3u l=2u ng=1     $ weak hold
 XUKN u ub gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1           $ weak hold
 
 * OUTPUTS
-* The order in each stack keeps its middle node from floating at a rail while a gate moves.
-XHP1 h1 vn vlogic vlogic sg13_hv_pmos w=4u l=0.45u ng=1     $ hs_on = not vn and not u
-XHP2 hs_on u h1 vlogic sg13_hv_pmos w=4u l=0.45u ng=1       $ u next to hs_on, so its fall does not couple into vn
+XHP1 h1 u vlogic vlogic sg13_hv_pmos w=4u l=0.45u ng=1      $ hs_on = not vn and not u
+XHP2 hs_on vn h1 vlogic sg13_hv_pmos w=4u l=0.45u ng=1
 XHN1 hs_on vn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XHN2 hs_on u gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XLP1 l1 vn vlogic vlogic sg13_hv_pmos w=4u l=0.45u ng=1     $ ls_on = not vn and u
 XLP2 ls_on ub l1 vlogic sg13_hv_pmos w=4u l=0.45u ng=1
+XCL1 l1 gnd cap_cmim w=2u l=2u
 XLN1 ls_on vn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XLN2 ls_on ub gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XZP1 zcd_en ub vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1 $ zcd_en = not vn or u
 XZP2 zcd_en vn vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1
 XZN1 zcd_en ub z1 gnd sg13_hv_nmos w=2u l=0.45u ng=1
 XZN2 z1 vn gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+XCZ1 z1 gnd cap_cmim w=2u l=2u
 XDP1 d1 enb vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1    $ pulse_done = idle and en
 XDP2 pulse_done zcd_en d1 vlogic sg13_hv_pmos w=2u l=0.45u ng=1
+XCD1 d1 gnd cap_cmim w=2u l=2u
 XDN1 pulse_done zcd_en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XDN2 pulse_done enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
@@ -100,14 +107,15 @@ XWON ready waitb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
 * STROBE
 * Two ramps rise once zcd_en falls at the end of a pulse, one to open the strobe and a slower
-* one to close it. Each is an inverter with a short pull-up into a MIM capacitor: a long
-* pull-up would draw its channel charge from the ramp as it turns on and pull it below ground.
+* one to close it. Each is an inverter with a short pull-up into a MIM capacitor. A long
+* pull-up would draw part of its channel charge from the ramp as it turns on and pull the ramp
+* below ground.
 XSS1 cs1 zcd_en vlogic vlogic sg13_hv_pmos w=0.3u l=1u ng=1    $ strobe start
 XSR1 cs1 zcd_en gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
-XCS1 cs1 gnd cap_cmim w=2u l=2u
+XCR1 cs1 gnd cap_cmim w=2u l=2u
 XSS2 cs2 zcd_en vlogic vlogic sg13_hv_pmos w=0.3u l=1u ng=1    $ strobe end
 XSR2 cs2 zcd_en gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
-XCS2 cs2 gnd cap_cmim w=4.3u l=4.3u
+XCR2 cs2 gnd cap_cmim w=4.3u l=4.3u
 XSLP sl cs1 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1
 XSLN sl cs1 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XSHP sh cs2 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1
@@ -116,6 +124,7 @@ XSEP se sh vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
 XSEN se sh gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
 XSP1 s1 se vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1  $ strobe = not sl and not se
 XSP2 strobe sl s1 vlogic sg13_hv_pmos w=2u l=0.45u ng=1
+XCS1 s1 gnd cap_cmim w=2u l=2u
 XSN1 strobe sl gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XSN2 strobe se gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
@@ -134,17 +143,18 @@ XFON timeout tfb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
 * CALIBRATION ARM
 * arm follows qa while cal_pulse is low between calibration pulses and is cleared when a pulse
-* starts. It floats only from the rise of cal_pulse to the pulse start, and low for the rest of
-* that clock, which leakage cannot upset.
+* starts. XAK then holds it low until cal_pulse falls, and is too weak to clear an armed arm in
+* the few ns from the rise of cal_pulse to the pulse start.
 XAQP1 q pulse_done vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1   $ q = not (idle and cal_mode)
 XAQP2 q cal_mode vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
 XAQN1 q pulse_done aq gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XAQN2 aq cal_mode gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XCAQ aq gnd cap_cmim w=2u l=2u
 XAIP qa q vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
 XAIN qa q gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
 XAS arm cal_pulse qa vlogic sg13_hv_pmos w=1u l=0.45u ng=1        $ passes qa, no stack node
 XAR arm q gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
-XAK arm cal_pulse gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1  $ keeps arm low after a pulse
+XAK arm cal_pulse gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1  $ keeper, on only while XAS is off
 
 * WIRE LOADS
 C1 x gnd 3f
