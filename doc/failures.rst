@@ -33,6 +33,22 @@ Time step collapse after quiet stretches
    and 60 us in one CI run. The redrawn power stage keeps its nodes inside the rails, which
    did not end the failures by itself.
 
+   The mechanism was found with a trap on invalid floating-point operations, preloaded into a
+   scratch run of the ``ontime`` bench at ff_hot. The first invalid operation of the run is a
+   logarithm of a negative number inside the PSP model at the failing step, so one Newton
+   iterate had taken some node tens of volts outside its physical range, where the compiled
+   PSP returns NaN. ngspice then retries with a smaller step but keeps the failed iterate as its starting point, so every
+   retry starts from NaN and the step runs down to 1e-21 s. This is why no tolerance, step cap
+   or integration method helped, and why the failures moved with any change to the netlist.
+   The iterates most likely run away on small floating nodes, such as a stack node of a few
+   femtofarads between two devices that are off, where a 2 ns step gives a conductance of about
+   a microsiemens. MIM capacitors on every such node of the sequencer ended the stops in the
+   ``ontime`` and ``pulse_rails`` benches at every corner, and the regulation runs at ff_hot
+   with 6.5 kohm completed. The power stage and the detector still have small floating nodes
+   (the detector's reach -0.5 to -0.7 V during a pulse), so the failure may return elsewhere.
+   A scratch copy of the model cards with the PSP bulk resistances set to zero gave exactly
+   the same run, to every printed digit, on this netlist.
+
 Twice the time points in every pulse of the whole circuit
    A pulse of the whole circuit took about 2,300 time points where the same pulse in the
    ``ontime`` block bench took about 1,300, and ``trtol`` in ``.options`` changed nothing in
@@ -106,6 +122,30 @@ A subcircuit parameter named ``ln``
    ngspice read it as the logarithm and the deck did not run. The length parameters are now
    ``lenp`` and ``lenn``.
 
+Sequencer nodes past their rails
+   The ``pulse_rails`` bench found the strobe ramps of the sequencer at -0.23 to -0.31 V, the
+   stack node ``ur`` at -0.16 to -0.21 V and the stack node ``vz`` 0.23 to 0.27 V above
+   VLOGIC. The ramps were charged through long PMOS whose source was ``pulse_done``. A long
+   device that turns on draws part of its channel charge from its drain, which pulled the
+   ramp below ground. ``ur`` and ``vz`` float at a rail when the second device of their stack
+   turns off, and half of that device's channel charge lands on about 4 fF. The ramps are now
+   inverters off VLOGIC, driven by ``zcd_en``, with a short pull-up into a MIM capacitor. The
+   stack nodes that can float at a rail carry MIM capacitors, and the inverter on ``zc``, whose
+   edges come from the detector in well under a nanosecond, is smaller and loaded. Every node
+   of the sequencer now stays within 77 mV below ground and 83 mV above its rail at all three
+   corners and both ends of VIN.
+
+   The new ramps move the strobe window. It opens 4.7 ns and closes 13.5 ns after
+   ``pulse_done`` rises at tt (4.0 and 12.0 ns before), 10.4 and 32.5 ns at ss_cold (7.8 and
+   22.2 ns) and 2.8 and 7.6 ns at ff_hot (2.7 and 8.3 ns). Moving ``u`` next to ``hs_on`` in its
+   stack, to keep the output's fall off ``vn``, slowed the rise of ``hs_on`` and lowered the
+   peak current by 0.1%, so that stack keeps its first order.
+
+Calibration arm left floating
+   ``arm`` floated low from the end of a calibration pulse until ``cal_pulse`` fell, up to half
+   a clock. A weak NMOS gated by ``cal_pulse`` now holds it low. It is on only while the pass
+   device is off, so the two never fight.
+
 Benches
 -------
 
@@ -114,6 +154,12 @@ Bracketed parameters inside ``.control``
    ``let pout`` used ``{iload}``, which ngspice does not expand inside ``.control``, and the
    failed ``let`` took ``wrdata`` with it. The load current now reaches the control section
    through ``.csparam``, as the point budget does.
+
+No operating point for ``pulse_rails`` at full supplies
+   With the first mended sequencer the ``pulse_rails`` run at tt and 3.3 V failed gmin and
+   source stepping and then the transient operating point, with NaN on every node. The bench
+   now ramps both rails from zero, as the other benches do, so its operating point is that of
+   the unpowered circuit.
 
 A precharge lost to the transient operating point
    The ``ontime`` bench gave 3.26 and 3.40 mA at ss_cold where converter pulses peak near

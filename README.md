@@ -57,8 +57,9 @@ limits are the specification's. The corners are those of `signoff/corners.toml`.
 
 The figures below come from the sign-off run of CI on a clean clone of commit 2353d88 (run F,
 `.ci/run`, 8 cores), except where the run column names another. Every ff_hot whole-circuit run
-of regulation and startup stopped with "timestep too small" (see the design failures), so
-those rows have no ff_hot figure yet and stand in `signoff/pending`.
+of regulation and startup in run F stopped with "timestep too small" (see the design failures).
+The ff_hot regulation figures come from development runs of commit 2f4b8b8 (run S below), and
+the ff_hot startup rows still have no figure and stand in `signoff/pending`.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -70,14 +71,15 @@ those rows have no ff_hot figure yet and stand in `signoff/pending`.
 | The same with mismatch, 8 samples at tt, 150 uA | -90 to +150 uA | -79 to +720 uA: two samples outside (+213 to +225 uA, and +704 to +720 uA on the saturated code 31) | schematic, run F |
 | Efficiency into 6.5 kohm, VIN and VLOGIC power | at least 60% | 67.2% (3.3 V) to 83.8% (2.0 V) at tt; 75.2% to 87.4% at ss_cold | schematic, run F |
 | SW1 and SW2 on together | none | 0 ns at tt | schematic, run F |
+| Regulation at ff_hot, 6.5 kohm, VIN 2.0 and 3.3 V: valley, ripple, current at SW2 turn-off, efficiency | as in the rows above | -1.7 and -1.9 mV; 5.2 and 5.4 mV; +67 to +71 and +48 to +51 uA; 79.9% and 60.7%; no overlap of SW1 and SW2 | schematic, run S |
 | Enable to `cal_done`, 0.5 V precharge, 150 uA | at most 50 us | 35.8 and 36.8 us at tt; 40.8 and 37.8 us at ss_cold | schematic, run F |
 | Final calibration code | 1 to 30 | 19 and 21 at tt; 17 and 15 at ss_cold; 0 to 31 over the mismatch samples | schematic, run F |
 | Valley of the bursts once OUT is back at VREF, with mismatch | VREF +-20 mV | -9.8 to +1.2 mV over 8 samples | schematic, run F |
 | Both switches off after EN falls in phase A, phase B or calibration | within 20 ns | 0 to 5.5 ns at every corner | schematic, run F |
 | OUT after EN falls | below 0.65 V | at most 0.545 V | schematic, run F |
 | Bias reference current after a VIN ramp (1 us and 1 ms) | at least 25 nA | 34.6 nA (ss_cold) to 97.0 nA (ff_hot) | schematic, run F |
-| Inductor peak of the pulses of a three-pulse burst, on-time generator | 2 mA +-20% | 1.65 mA (2.0 V) and 1.92 to 1.97 mA (3.3 V) at tt; 2.05 and 2.42 mA at ss_cold; 1.57 to 1.62 mA at ff_hot, 2.0 V | schematic, `signoff sim signoff/taubuck.toml ontime`, each corner |
-| Lowest and highest internal node of the power stage over a pulse | within 150 mV of its rails | -107 to +54 mV at every corner and VIN end | schematic, `signoff sim signoff/taubuck.toml pulse_rails`, each corner |
+| Inductor peak of the pulses of a three-pulse burst, on-time generator | 2 mA +-20% | 1.67 to 1.69 mA (2.0 V) and 1.91 to 1.94 mA (3.3 V) at tt; 2.07 and 2.43 to 2.44 mA at ss_cold; 1.58 to 1.59 mA and 1.76 to 1.82 mA at ff_hot | schematic, `signoff sim signoff/taubuck.toml ontime`, each corner, commit 2f4b8b8 |
+| Lowest and highest internal node of the power stage and the sequencer over a pulse | within 150 mV of its rails | -105 to +83 mV at every corner and VIN end (sequencer -77 to +83 mV) | schematic, `signoff sim signoff/taubuck.toml pulse_rails`, each corner, commit 2f4b8b8 |
 | Efficiency at typical (stretch) | at least 70% | 71.2% | schematic, run F |
 
 Run E is a first `.ci/run` of commit 23d3a93 on a clean clone, stopped once its regulation
@@ -111,12 +113,18 @@ time points, and how many fall inside each pulse and in each quiet microsecond.
 | G, regulation at tt, 6.5 kohm, three VIN (starts at the precharge, uic) | 69 to 73 us | 65,334 to 70,771 | not read | not read | not read | not read |
 | F, regulation at ss_cold, 6.5 kohm | 70 and 113 us | 58,848 and 89,515 | 21 and 25 | 1,035 and 1,098 | 550 and 556 | 11.1 and 16.1 |
 | F, regulation at ff_hot, 6.5 kohm (stopped) | 60 and 30 us | 69,629 and 34,877 | 36 and 15 | 991 and 1,141 | 571 and 648 | 14.4 and 7.3 |
+| S, regulation at tt, 3.0 V, 6.5 kohm | 70 us | 67,641 | 27 | 1,089 | 556 | 5.1 |
+| S, regulation at ff_hot, 6.5 kohm, 2.0 and 3.3 V | 64 and 64 us | 66,626 and 67,722 | 30 and 30 | 1,031 and 1,053 | 563 and 565 | 5.2 and 5.3 |
 | F, startup at tt and ss_cold | 63 to 69 us | 67,656 to 93,563 | 32 to 57 | 1,003 to 1,061 | 579 to 594 | 12.2 to 18.7 |
 | F, startup with mismatch, 8 samples | 62 to 100 us | 83,405 to 137,009 | 48 to 79 | 977 to 1,075 | 587 to 605 | 16.6 to 28.3 |
 | F, en_drop, 9 runs | 13 to 19 us | 12,748 to 17,257 | | | | 1.6 to 2.6 |
 | F, idle, bounded | 30 us | 36,928 | 18 | 1,071 | 625 | 6.8 |
 | G, the whole `.ci/run` of c0d1307 | | | | | | exit 0, SIGNOFF OPEN; started 15:23, ended by 16:12 (under 49 minutes of wall time); CPU not read |
 | F, the whole `.ci/run` | | | | | | 381 CPU minutes, 50 minutes of wall time on 8 cores |
+
+Runs S are development runs of commit 2f4b8b8, one `signoff sim signoff/taubuck.toml regulation`
+for each corner and VIN with `--at rload=6.5k`, on one thread each with two to three other
+simulations on the machine.
 
 Runs D are development runs of the regulation bench at tt and 3.0, 2.0 and 3.3 V (D1 to D3)
 and of the startup bench at tt and 2.0 and 3.3 V (D4, D5), on this tree's netlists with
