@@ -246,8 +246,12 @@ the circuit and its benches, and each has the cover named beside it.
        three corners. The full regulation record at tt went from 209,257 points and 76 CPU
        minutes to 82,290 points and 17 CPU minutes on a shared machine, still above the
        10-minute target. In CI every tt and ss_cold run completes, and every ff_hot
-       whole-circuit run except ``en_drop`` still stops with "timestep too small", so this item
-       stays open.
+       whole-circuit run except ``en_drop`` still stops with "timestep too small". The stops
+       come from a NaN in the PSP model on a runaway Newton iterate, which ngspice keeps as the
+       start of every retry (design failures). With MIM capacitors on the sequencer's floating
+       stack nodes, development runs of 2f4b8b8 completed the 6.5 kohm regulation at ff_hot at
+       both VIN ends (66,626 and 67,722 points), and the tt run at 3.0 V took 67,641 points and
+       5.1 CPU minutes. The item stays open until CI runs the startup benches at ff_hot.
    * - DR21
      - high
      - The ``ontime`` bench gives 3.26 and 3.40 mA at ss_cold and 2.64 mA at ff_hot, 3.3 V,
@@ -272,8 +276,10 @@ the circuit and its benches, and each has the cover named beside it.
        ``hs_on`` and ``ls_on`` directly with EN in their stacks. No node of the stage leaves its
        rails by more than 110 mV at any corner or VIN end (block bench ``pulse_rails``).
      - Rows ``node_excursion`` and ``node_excursion_high`` on ``pulse_rails``, which read
-       every internal node of the power stage and the sequencer against its own rails. The
-       sequencer still has a strobe ramp at -0.23 to -0.31 V, so both rows stay pending.
+       every internal node of the power stage and the sequencer against its own rails. With
+       the strobe ramps driven by inverters off VLOGIC and MIM capacitors on the sequencer's
+       floating stack nodes, every node stays between -105 and +83 mV of its rails at every
+       corner and VIN end (commit 2f4b8b8), and both rows are met.
    * - DR23
      - medium
      - ``bias_ok`` rises 0.1 to 0.4 us after EN, when the start-up kick ends, not when the
