@@ -44,8 +44,10 @@ Time step collapse after quiet stretches
    femtofarads between two devices that are off, where a 2 ns step gives a conductance of about
    a microsiemens. MIM capacitors on every such node of the sequencer ended the stops in the
    ``ontime`` and ``pulse_rails`` benches at every corner, and the regulation runs at ff_hot
-   with 6.5 kohm completed. The power stage and the detector still have small floating nodes
-   (the detector's reach -0.5 to -0.7 V during a pulse), so the failure may return elsewhere.
+   with 6.5 kohm and the startup run at ff_hot and 3.3 V completed. The startup run at ff_hot
+   and 2.0 V still stops, at 43.8 us after calibration, and there the first NaN comes from the
+   detector's mirror device ``XPM``. The detector's internal nodes reach -0.5 to -0.7 V during
+   a pulse, and its stack node ``n4`` rests at -0.12 V.
    A scratch copy of the model cards with the PSP bulk resistances set to zero gave exactly
    the same run, to every printed digit, on this netlist.
 
