@@ -58,8 +58,9 @@ limits are the specification's. The corners are those of `signoff/corners.toml`.
 The figures below come from the sign-off run of CI on a clean clone of commit 2353d88 (run F,
 `.ci/run`, 8 cores), except where the run column names another. Every ff_hot whole-circuit run
 of regulation and startup in run F stopped with "timestep too small" (see the design failures).
-The ff_hot regulation figures come from development runs of commit 2f4b8b8 (run S below), and
-the ff_hot startup rows still have no figure and stand in `signoff/pending`.
+The ff_hot regulation figures come from development runs of commit 2f4b8b8 (run S below). Its
+ff_hot startup run at 3.3 V calibrated in 33.8 us on code 20, and the one at 2.0 V still stops
+after calibration, so those rows stand in `signoff/pending`.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
