@@ -56,8 +56,8 @@ C3 clear gnd 3f
 
 * SW1 DRIVER
 XD10 clear g1_pre vin gnd ps_inv wp=2u wn=2u
-XD11 g1_pre g1_mid vin gnd ps_inv wp=14u wn=6u          $ taper x6
-XD12 g1_mid g1 vin gnd ps_inv wp=80u wn=30u             $ 1.9 pF gate in ~2 ns
+XD11 g1_pre g1_mid vin gnd ps_inv wp=7u wn=3u            $ taper x5
+XD12 g1_mid g1 vin gnd ps_inv wp=40u wn=15u             $ 0.95 pF gate in ~2 ns
 C4 g1 gnd 20f                                           $ long gate line
 
 * SW2 DRIVER
@@ -85,7 +85,7 @@ XID2 dly_b gd vin gnd ps_inv wp=2u wn=2u
 XF g2 sw2_off vlogic gnd ps_inv wp=2u wn=1u
 
 * POWER SWITCHES
-XSW1 lx g1 vin vin sg13_hv_pmos w=900u l=0.45u ng=90    $ 10 ohm at ss_cold, 2.0 V
+XSW1 lx g1 vin vin sg13_hv_pmos w=450u l=0.45u ng=45    $ 20 ohm at ss_cold, 2.0 V
 XSW2 lx g2 gnd gnd sg13_hv_nmos w=200u l=0.45u ng=20    $ 10 ohm at ss_cold, 2.0 V
 XSWD lx gd out gnd sg13_hv_nmos w=3u l=0.45u ng=1       $ damping, below 1 kohm
 C6 lx gnd 50f                                           $ LX routing
