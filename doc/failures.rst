@@ -6,6 +6,16 @@ Each failure met while building the circuit, with its cause and its fix.
 Whole circuit
 -------------
 
+Efficiency under 60% at ff_hot and 3.3 V
+   With the resized detector the 6.5 kohm run at ff_hot and 3.3 V gave 59.7% (run M1). SW1 had
+   been sized for 10 ohm at ss_cold and 2.0 V, where its conduction loss is about 1.4 pJ a
+   pulse, while charging its 1.9 pF gate to 3.3 V costs about 21 pJ of the 160 pJ that a pulse
+   stores. SW1 and its last two driver stages are now half as wide (20 ohm at ss_cold and
+   2.0 V). In the same runs efficiency rose to 63.1% at ff_hot and 3.3 V and to 69.7% at tt and
+   3.3 V, and fell from 87.4% to 86.9% at ss_cold and 2.0 V (runs M2). The peak current of the
+   ontime bench moved by under 0.1%, and the ontime run at ff_hot and 3.3 V, which had stopped
+   with timestep too small on the merged netlist, completed.
+
 Pulses fired at enable, before the bias had settled
    The first whole-circuit run fired pulses within 100 ns of EN. The comparator asserts
    ``cmp_low`` while it is unbiased (DR12), and the sequencer was released by EN, so it took
