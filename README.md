@@ -133,11 +133,18 @@ time points, and how many fall inside each pulse and in each quiet microsecond.
 | H2, startup at tt, 3.3 V (uic) | 65.7 us | 86,393 | 49 | 1,039 | 589 | 7.8 |
 | H3, por at tt, ss_cold and ff_hot | 21.5 to 29.8 us | 13,543 to 18,234 | 1 | 809 to 889 | 573 to 580 | 0.9 to 1.2 |
 | R1 and R2, the five review runs of `make reviews` at tt | 34.6 to 140 us | 39,098 to 152,236 | 17 to 99 | 1,012 to 1,123 | 542 to 647 | 3.8 to 16.8 |
+| M1, startup at tt and ff_hot, 2.0 and 3.3 V, merged netlist of f785d85 | 39.5 to 67.6 us (ff_hot 2.0 V stopped) | 54,341 to 92,987 | 31 to 58 | 975 to 1,051 | 595 to 644 | 7.3 to 8.8 |
+| M2, regulation at tt 3.3 V, ss_cold 2.0 V and ff_hot 3.3 V, 6.5 kohm, SW1 halved (93aa6eb) | 62.2 to 77.2 us | 63,330 to 64,760 | 21 to 29 | 1,029 to 1,078 | 548 to 566 | 5.1 to 5.8 |
+| M2, startup at ff_hot, 2.0 V, SW1 halved | 62.4 us | 90,591 | 59 | 936 | 604 | 8.9 |
+| M2, ontime and pulse_rails, three corners and both VIN ends | | 4,145 to 8,321 | | | | 0.2 to 0.5 |
 
 Runs H are `signoff sim` runs of single benches with the power-on reset and the SW2 shifter
 capacitor, and the schematic latch: H1 on commit a301119 (with the 62 nA comparator tail), H2
 on 878b8d9 and H3 on db3c338. Runs R1 and R2 are those of the design review's section on review
-runs. Four to six simulations shared the 8 cores, and a time point cost about 5.7 ms.
+runs. Four to six simulations shared the 8 cores, and a time point cost about 5.7 ms. Runs M1 are
+`signoff sim` runs of the netlist that merged the resized detector, the drawn latch and the
+sequencer of 2f4b8b8 (commit f785d85), and runs M2 the same with SW1 halved (commit 93aa6eb),
+with five to eight simulations on the 8 cores.
 
 Runs S are development runs of commit 2f4b8b8, one `signoff sim signoff/taubuck.toml regulation`
 for each corner and VIN with `--at rload=6.5k`, on one thread each with two to three other
