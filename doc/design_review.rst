@@ -323,6 +323,58 @@ the circuit and its benches, and each has the cover named beside it.
        yet report a saturated code.
      - Row ``zcd_current_mismatch``, met on the schematic.
 
+Review of the SW1 change
+------------------------
+
+SW1 and its last two driver stages were halved (20 ohm at ss_cold and 2.0 V, 0.95 pF of gate),
+because at ff_hot and 3.3 V the 6.5 kohm run gave 59.7% efficiency against 60%. This changes
+the power stage's budget in the plan (about 10 ohm and 1.5 pF). A reader who had only the
+specification and the plan with this change worked cases through it by hand and found the
+faults below. Headroom at ss_cold and 2.0 V (58 mV of drop at a 2.4 mA peak), the peak current
+(under 1% shift whether or not the on-time generator sees the drop), start-up, the calibration
+pulse length (about 700 ns against the 900 ns limit), break-before-make, damping and the
+detector window were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Status and cover
+   * - DR26
+     - high
+     - At ff_hot and 3.3 V the loss is about 166 pJ a pulse against the plan's 62 pJ, so about
+       100 pJ is not in the budget. The reader estimated 61.5% after the change. The run gave
+       63.1% (runs M2), 3.1 points of margin before the core is extracted.
+     - Measure the energy a pulse on each branch (SW1 and SW2 drivers, shifters, detector,
+       sequencer, bias, VLOGIC) and replace the loss table with it. Candidates are body-diode
+       conduction in the dead times and the detector's 10 uA from phase A on.
+     - Not built. Row ``efficiency`` at ff_hot covers the figure. A power-stage bench printing
+       energy a pulse is on the pending list (``loss_breakdown``).
+   * - DR27
+     - medium
+     - A 2 mV difference between the first and last valley of the window is 3% of the output
+       energy of a 65 us record, larger than the gain being judged.
+     - Take efficiency over whole burst cycles and count the output capacitor's energy change.
+     - Already so: the post takes whole cycles and adds the capacitor's energy with its sign,
+       tested by ``test_efficiency_counts_the_capacitor_energy_with_its_sign``.
+   * - DR28
+     - medium
+     - If the missing 100 pJ is an interaction loss (dead-time diode, crossover, ringing), no
+       block bench feeds it to the model, which would then read about 80% against 63%.
+     - Give each loss found under DR26 a bench or an explicit term in the model.
+     - Open with the model (``model_agreement`` on the pending list), to be judged at ff_hot
+       as well as tt.
+   * - DR29
+     - low
+     - The plan's power-stage budget still reads about 10 ohm and 1.5 pF for SW1.
+     - The budget is now 20 ohm at ss_cold and 2.0 V and about 1 pF of gate. The loss table
+       splits conduction by switch.
+     - Recorded here. The plan's table is replaced by DR26's measured one.
+
 Review runs
 -----------
 

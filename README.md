@@ -60,41 +60,36 @@ ngspice. The polarity latch is drawn (`doc/layout.rst`) and simulates as its ext
 the other blocks carry estimated wire loads. The limits are the specification's. The corners
 are those of `signoff/corners.toml`.
 
-The figures below come from the sign-off run of CI on a clean clone of commit 2353d88 (run F,
-`.ci/run`, 8 cores), except where the run column names another. Run F predates the drawn latch,
-so its whole-circuit figures are from the schematic latch. Every ff_hot whole-circuit run
-of regulation and startup in run F stopped with "timestep too small" (see the design failures).
-The ff_hot regulation figures come from development runs of commit 2f4b8b8 (run S below). Its
-ff_hot startup run at 3.3 V calibrated in 33.8 us on code 20, and the one at 2.0 V still stops
-after calibration, so those rows stand in `signoff/pending`.
+The figures below come from run I, `signoff run signoff/taubuck.toml -j 7` on the tree of
+commit 1695489 (7 cores), except where the run column names another. Every whole-circuit run
+completed at every corner. Whole-circuit figures use the drawn polarity latch as extracted and
+every other block as its schematic. Rows not met stand in `signoff/pending`.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Output valley before each burst, 6.5 kohm, typical corner (row regulates_tt) | VREF +-20 mV | -2.8 to -2.9 mV at tt, 3.0 V | schematic, run F |
-| Output valley before each burst, 6.5 kohm, VIN 2.0 and 3.3 V | VREF +-20 mV | -2.9 to -3.1 mV at tt; -3.8 to -3.9 mV at ss_cold; ff_hot not measured | schematic, run F |
-| Output valley at 40 uA | VREF +-20 mV | -1.9 mV at tt, 2.0 and 3.3 V; -2.1 to -2.2 mV at ss_cold, 2.0 V | schematic, run E |
-| Ripple, 6.5 kohm | at most 45 mV | 6.5 to 8.2 mV at tt; 8.8 to 10.4 mV at ss_cold | schematic, run F |
-| Inductor current at SW2 turn-off after calibration, 6.5 kohm | -90 to +150 uA | +15 to +69 uA at tt; +80 to +114 uA at ss_cold | schematic, run F |
-| The same with mismatch, 8 samples at tt, 150 uA | -90 to +150 uA | -79 to +720 uA: two samples outside (+213 to +225 uA, and +704 to +720 uA on the saturated code 31) | schematic, run F |
-| Efficiency into 6.5 kohm, VIN and VLOGIC power | at least 60% | 67.2% (3.3 V) to 83.8% (2.0 V) at tt; 75.2% to 87.4% at ss_cold | schematic, run F |
-| SW1 and SW2 on together | none | 0 ns at tt | schematic, run F |
-| Regulation at ff_hot, 6.5 kohm, VIN 2.0 and 3.3 V: valley, ripple, current at SW2 turn-off, efficiency | as in the rows above | -1.7 and -1.9 mV; 5.2 and 5.4 mV; +67 to +71 and +48 to +51 uA; 79.9% and 60.7%; no overlap of SW1 and SW2 | schematic, run S |
-| Enable to `cal_done`, 0.5 V precharge, 150 uA | at most 50 us | 35.8 and 36.8 us at tt; 40.8 and 37.8 us at ss_cold | schematic, run F |
-| Final calibration code | 1 to 30 | 19 and 21 at tt; 17 and 15 at ss_cold; 0 to 31 over the mismatch samples | schematic, run F |
-| Valley of the bursts once OUT is back at VREF, with mismatch | VREF +-20 mV | -9.8 to +1.2 mV over 8 samples | schematic, run F |
-| Both switches off after EN falls in phase A, phase B or calibration | within 20 ns | 0 to 5.5 ns at every corner | schematic, run F |
-| OUT after EN falls | below 0.65 V | at most 0.545 V | schematic, run F |
-| Bias reference current after a VIN ramp (1 us and 1 ms) | at least 25 nA | 34.6 nA (ss_cold) to 97.0 nA (ff_hot) | schematic, run F |
-| Inductor peak of the pulses of a three-pulse burst, on-time generator | 2 mA +-20% | 1.67 to 1.69 mA (2.0 V) and 1.91 to 1.94 mA (3.3 V) at tt; 2.07 and 2.43 to 2.44 mA at ss_cold; 1.58 to 1.59 mA and 1.76 to 1.82 mA at ff_hot | schematic, `signoff sim signoff/taubuck.toml ontime`, each corner, commit 2f4b8b8 |
-| Lowest and highest internal node of the power stage and the sequencer over a pulse | within 150 mV of its rails | -105 to +83 mV at every corner and VIN end (sequencer -77 to +83 mV) | schematic, `signoff sim signoff/taubuck.toml pulse_rails`, each corner, commit 2f4b8b8 |
-| Efficiency at typical (stretch) | at least 70% | 71.2% | schematic, run F |
+| Output valley before each burst, 6.5 kohm, typical corner (row regulates_tt) | VREF +-20 mV | -2.2 mV at tt, 3.0 V | run I |
+| Output valley before each burst, 6.5 kohm, VIN 2.0 and 3.3 V | VREF +-20 mV | -1.8 to -2.2 mV at tt; -3.0 to -3.1 mV at ss_cold; -1.4 to -1.6 mV at ff_hot | run I |
+| Output valley at 40 uA | VREF +-20 mV | -1.9 mV at tt, 2.0 and 3.3 V; -2.1 to -2.2 mV at ss_cold, 2.0 V (CI bounds these runs) | run E |
+| Ripple, 6.5 kohm | at most 45 mV | 5.7 to 6.5 mV at tt; 8.6 to 10.3 mV at ss_cold; 5.2 to 5.3 mV at ff_hot | run I |
+| Inductor current at SW2 turn-off after calibration, 6.5 kohm | -90 to +150 uA | +66 to +87 uA at tt; +128 to +155 uA at ss_cold (over at 2.0 V); +73 to +91 uA at ff_hot | run I |
+| The same with mismatch, 8 samples at tt, 150 uA | -90 to +150 uA | +18.6 to +114 uA | run I |
+| Efficiency into 6.5 kohm, VIN and VLOGIC power | at least 60% | 69.7% (3.3 V) to 83.9% (2.0 V) at tt; 76.1% to 86.9% at ss_cold; 63.1% to 79.9% at ff_hot | run I |
+| SW1 and SW2 on together | none | 0 ns at tt | run I |
+| Enable to `cal_done`, 0.5 V precharge, 150 uA | at most 50 us | 35.8 and 36.8 us at tt; 40.8 us at ss_cold; 27.8 and 28.8 us at ff_hot | run I |
+| Final calibration code | 1 to 30 | 17 at tt; 14 at ss_cold; 18 and 19 at ff_hot | run I |
+| Valley of the bursts once OUT is back at VREF, with mismatch | VREF +-20 mV | -9.9 to +5.9 mV over 8 samples | run I |
+| Both switches off after EN falls in phase A, phase B or calibration | within 20 ns | 0 to 5.1 ns at every corner | run I |
+| OUT after EN falls | below 0.65 V | at most 0.549 V | run I |
+| VLOGIC at which the power-on reset releases, 20 us ramp, EN tied to VLOGIC | 0.55 to 1.05 V (project row) | 0.90 V at tt, 1.02 V at ss_cold, 0.71 V at ff_hot; no switch on before release, calibration from reset | run I |
+| Bias reference current after a VIN ramp (1 us and 1 ms) | at least 25 nA | 34.6 nA (ss_cold) to 97.0 nA (ff_hot) | run I |
+| Inductor peak of the pulses of a three-pulse burst, on-time generator | 2 mA +-20% | 1.66 to 1.94 mA at tt; 2.06 and 2.43 mA at ss_cold (over at 3.3 V); 1.59 to 1.76 mA at ff_hot (under at 2.0 V) | run I |
+| Lowest and highest internal node of the power stage and the sequencer over a pulse | within 150 mV of its rails | -106 to +77 mV at every corner and VIN end | run I |
+| Efficiency at typical (stretch) | at least 70% | 73.2% | run I |
 | Polarity latch, strobe to decided `late` for a 0.3 V swing (row decision of `signoff/polarity_latch.toml`) | at most 10 ns | 4.64 ns at tt, 8.24 ns at ss_cold, 3.27 ns at ff_hot | extracted layout, `signoff run signoff/polarity_latch.toml` |
 
 Run E is a first `.ci/run` of commit 23d3a93 on a clean clone, stopped once its regulation
 runs had given these figures. CI now bounds the light-load runs of the valley rows, and
-`make valley` runs them in full. At tt the regulation bench's operating point fails and
-ngspice's transient fallback drops its precharge, so the three tt runs start OUT at 0.43 V and
-pass through soft start first; the figures stand, but the records are longer than they need.
+`make valley` runs them in full. Run E predates the current netlist.
 
 The figures of every row at every corner, and the rows still open with their reasons, are in
 the sign-off report of the CI run (`build/signoff/taubuck/report.json` and
@@ -129,6 +124,7 @@ time points, and how many fall inside each pulse and in each quiet microsecond.
 | F, idle, bounded | 30 us | 36,928 | 18 | 1,071 | 625 | 6.8 |
 | G, the whole `.ci/run` of c0d1307 | | | | | | exit 0, SIGNOFF OPEN; started 15:23, ended by 16:12 (under 49 minutes of wall time); CPU not read |
 | F, the whole `.ci/run` | | | | | | 381 CPU minutes, 50 minutes of wall time on 8 cores |
+| I, `signoff run signoff/taubuck.toml -j 7` of 1695489 | | | | | | spec check 1,435 s (24 minutes) of wall time on 7 cores |
 | H1, regulation at tt, 3.0 V, 6.5 kohm (uic) | 65.5 us | 62,324 | 25 | 1,078 | 558 | 6.0 |
 | H2, startup at tt, 3.3 V (uic) | 65.7 us | 86,393 | 49 | 1,039 | 589 | 7.8 |
 | H3, por at tt, ss_cold and ff_hot | 21.5 to 29.8 us | 13,543 to 18,234 | 1 | 809 to 889 | 573 to 580 | 0.9 to 1.2 |
