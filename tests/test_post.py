@@ -173,6 +173,12 @@ def test_run_that_ends_before_calibration_fails(tmp_path, capsys):
     assert "cal_done never rises; the run ends at 12.0 us" in capsys.readouterr().err
 
 
+def write_columns(path, columns):
+    """A waveform file with one column for each entry, in order."""
+    np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns), comments="", fmt="%.9e")
+    return path
+
+
 def dropped(path, sw1_off=10.012e-6, sw2_pulse=None, en_falls=True):
     """EN high from 1 us and low from 10 us, SW1 on until sw1_off, OUT peaking at 0.62 V."""
     time = np.arange(0, 14e-6, 1e-9)
@@ -183,8 +189,7 @@ def dropped(path, sw1_off=10.012e-6, sw2_pulse=None, en_falls=True):
         sw2g[(time > sw2_pulse) & (time < sw2_pulse + 10e-9)] = 3.0
     out = 0.6 + 0.02 * np.exp(-((time - 10.2e-6) / 0.1e-6) ** 2)
     columns = {"time": time, "out": out, "vin": np.full_like(time, 3.0), "en": en, "sw1g": sw1g, "sw2g": sw2g}
-    np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns), comments="", fmt="%.9e")
-    return path
+    return write_columns(path, columns)
 
 
 def test_en_drop_figures(tmp_path, capsys):
@@ -250,8 +255,7 @@ def stuck_run(path, stuck_at=5e-6):
     out = 0.6 - 0.2 * np.clip((time - 7e-6) / 2.1e-6, 0, 1)
     stuck = np.where(time > stuck_at, 1.0, 0.0)
     columns = {"time": time, "out": out, "vin": np.full_like(time, 3.0), "il": il, "hs": hs, "sw2g": sw2g, "stuck": stuck}
-    np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns), comments="", fmt="%.9e")
-    return path
+    return write_columns(path, columns)
 
 
 def test_detector_stuck_figures(tmp_path, capsys):
@@ -277,8 +281,7 @@ def powered(path, release=8e-6, sw2_early=False, done_early=False):
     done = np.where(done_early, vlogic, 0.0)
     columns = {"time": time, "vlogic": vlogic, "vin": np.full_like(time, 3.0), "en_i": en_i, "hs": hs,
                "sw1g": np.full_like(time, 3.0), "sw2g": sw2g, "done": done}
-    np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns), comments="", fmt="%.9e")
-    return path
+    return write_columns(path, columns)
 
 
 def test_por_figures(tmp_path, capsys):
