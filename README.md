@@ -173,7 +173,8 @@ The project needs these tools, all installed on the project's machines:
   `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - ngspice 45 with XSPICE and the Icarus co-simulation bridge, Icarus Verilog 13, and the
   IHP SG13G2 kit under `$PDK_ROOT`.
-- Python 3 with numpy and pytest.
+- Python 3 with numpy and pytest, and a Python with KLayout's `klayout.db` module for the
+  layout scripts (`$PYTHON_EXE`, or the `klayout` package that `.ci/run` installs).
 
 ## Use
 
