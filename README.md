@@ -61,7 +61,8 @@ the other blocks carry estimated wire loads. The limits are the specification's.
 are those of `signoff/corners.toml`.
 
 The figures below come from run I, `signoff run signoff/taubuck.toml -j 7` on the tree of
-commit 1695489 (7 cores), except where the run column names another. Every whole-circuit run
+commit 1695489 (7 cores), except where the run column names another. Run J, the `.ci/run` of
+commit aac6d9f on a clean clone, gave the same value for every row. Every whole-circuit run
 completed at every corner. Whole-circuit figures use the drawn polarity latch as extracted and
 every other block as its schematic. Rows not met stand in `signoff/pending`.
 
@@ -125,6 +126,7 @@ time points, and how many fall inside each pulse and in each quiet microsecond.
 | G, the whole `.ci/run` of c0d1307 | | | | | | exit 0, SIGNOFF OPEN; started 15:23, ended by 16:12 (under 49 minutes of wall time); CPU not read |
 | F, the whole `.ci/run` | | | | | | 381 CPU minutes, 50 minutes of wall time on 8 cores |
 | I, `signoff run signoff/taubuck.toml -j 7` of 1695489 | | | | | | spec check 1,435 s (24 minutes) of wall time on 7 cores |
+| J, the whole `.ci/run` of aac6d9f on a clean clone | | | | | | exit 0, SIGNOFF PASS for polarity_latch and SIGNOFF OPEN for taubuck; 182 CPU minutes over 64 runs, none over 9.2, and 23.6 minutes of wall time on 8 cores (20:28:55 to 20:52:32) |
 | H1, regulation at tt, 3.0 V, 6.5 kohm (uic) | 65.5 us | 62,324 | 25 | 1,078 | 558 | 6.0 |
 | H2, startup at tt, 3.3 V (uic) | 65.7 us | 86,393 | 49 | 1,039 | 589 | 7.8 |
 | H3, por at tt, ss_cold and ff_hot | 21.5 to 29.8 us | 13,543 to 18,234 | 1 | 809 to 889 | 573 to 580 | 0.9 to 1.2 |
