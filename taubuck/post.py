@@ -188,12 +188,11 @@ REQUIRED = {
                 "trim0", "trim1", "trim2", "trim3", "trim4"),
     "idle": ("iin", "hs", "sw2g", "vin", "en", "done"),
     "en_drop": ("out", "vin", "en", "sw1g", "sw2g"),
-    "low_precharge": ("out", "vref", "vin", "il", "hs", "sw2g", "en", "done",
-                      "trim0", "trim1", "trim2", "trim3", "trim4"),
     "restart": ("out", "en", "done", "hs", "sw2g", "vin"),
     "detector_stuck": ("out", "vin", "il", "hs", "sw2g", "stuck"),
     "por": ("vlogic", "vin", "en_i", "hs", "sw1g", "sw2g", "done"),
 }
+REQUIRED["low_precharge"] = REQUIRED["startup"]
 
 
 def main(argv):
