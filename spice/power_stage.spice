@@ -29,7 +29,7 @@ C1 outb gnd 2f
 C2 out gnd 6f
 .ends ps_shift
 
-.subckt power_stage vin vlogic gnd lx out en hs_on ls_on sw2_off
+.subckt power_stage vin vlogic gnd lx out en hs_on ls_on sw2_off sample
 
 * ENABLE GATING
 XGH hs_on en hs_inb vlogic gnd ps_nand2
@@ -83,6 +83,16 @@ XID2 dly_b gd vin gnd ps_inv wp=2u wn=2u
 * SW2 OPEN FLAG
 * A VLOGIC inverter trips only once g2 is below VLOGIC less a threshold.
 XF g2 sw2_off vlogic gnd ps_inv wp=2u wn=1u
+
+* SAMPLE FLAG
+* The polarity latch must sample LX a fixed time after SW2 opens, where the kick of the falling
+* gate and the LX ring cancel. The delay is an rppd and MIM RC on VIN read near VIN/2, so it
+* follows neither VLOGIC nor the bias. g2_b leads g2 by one driver stage.
+XRS g2_b so gnd rppd w=0.5u l=78u                       $ 40 kohm
+XCS so gnd cap_cmim w=8u l=8u                           $ 96 fF, 2.8 ns to VIN/2 with XRS
+XIS so so_b vin gnd ps_inv wp=2u wn=1u                  $ trips near VIN/2
+XLS so_b sample vlogic gnd ps_inv wp=4u wn=1u           $ fast rise at 1.08 V
+C7 sample gnd 3f
 
 * POWER SWITCHES
 XSW1 lx g1 vin vin sg13_hv_pmos w=450u l=0.45u ng=45    $ 20 ohm at ss_cold, 2.0 V

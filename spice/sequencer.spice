@@ -1,4 +1,4 @@
-.subckt sequencer vlogic gnd ibias lx en cmp_low zc cal_mode cal_pulse sw2_off hs_on ls_on zcd_en strobe pulse_done timeout
+.subckt sequencer vlogic gnd ibias lx en cmp_low zc cal_mode cal_pulse sw2_off sample hs_on ls_on zcd_en strobe pulse_done timeout
 
 * BIAS
 XMB ibias ibias vlogic vlogic sg13_hv_pmos w=2u l=1u ng=1   $ 100 nA diode, unit source
@@ -106,26 +106,28 @@ XWOP ready waitb vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1
 XWON ready waitb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
 * STROBE
-* Two ramps rise once zcd_en falls at the end of a pulse, one to open the strobe and a slower
-* one to close it. Each is an inverter with a short pull-up into a MIM capacitor. A long
-* pull-up would draw part of its channel charge from the ramp as it turns on and pull the ramp
-* below ground.
-XSS1 cs1 zcd_en vlogic vlogic sg13_hv_pmos w=0.3u l=1u ng=1    $ strobe start
-XSR1 cs1 zcd_en gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
-XCR1 cs1 gnd cap_cmim w=2u l=2u
+* The start comes from the power stage's sample flag, which follows SW2's opening by a fixed RC
+* delay. sample is also high in phase A, so the NAND takes vn, which is low from the start of a
+* pulse to the end of phase B and holds sdb high well before se falls.
+XSDP1 sdb sample vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1   $ sdb = not (sample and vn)
+XSDP2 sdb vn vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
+XSDN1 sdb sample dn gnd sg13_hv_nmos w=2u l=0.45u ng=1
+XSDN2 dn vn gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1     $ settled at the end of phase B
+XCSN dn gnd cap_cmim w=2u l=2u
+* The end ramp rises once zcd_en falls at the end of a pulse. It is an inverter with a short
+* pull-up into a MIM capacitor. A long pull-up would draw part of its channel charge from the
+* ramp as it turns on and pull the ramp below ground.
 XSS2 cs2 zcd_en vlogic vlogic sg13_hv_pmos w=0.3u l=1u ng=1    $ strobe end
 XSR2 cs2 zcd_en gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
 XCR2 cs2 gnd cap_cmim w=4.3u l=4.3u
-XSLP sl cs1 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1
-XSLN sl cs1 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XSHP sh cs2 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1
 XSHN sh cs2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XSEP se sh vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
 XSEN se sh gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
-XSP1 s1 se vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1  $ strobe = not sl and not se
-XSP2 strobe sl s1 vlogic sg13_hv_pmos w=2u l=0.45u ng=1
+XSP1 s1 se vlogic vlogic sg13_hv_pmos w=3u l=0.45u ng=1  $ strobe = not sdb and not se
+XSP2 strobe sdb s1 vlogic sg13_hv_pmos w=3u l=0.45u ng=1 $ stack wide for 1.08 V at ss_cold
 XCS1 s1 gnd cap_cmim w=2u l=2u
-XSN1 strobe sl gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XSN1 strobe sdb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XSN2 strobe se gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
 * TIMEOUT FLAG
@@ -172,4 +174,5 @@ C12 z1 gnd 2f
 C13 d1 gnd 2f
 C14 s1 gnd 2f
 C15 aq gnd 2f
+C16 dn gnd 2f
 .ends sequencer

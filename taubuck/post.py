@@ -20,6 +20,7 @@ OUTPUT_CAPACITANCE = 100e-9
 STARTUP_PRECHARGE = 0.5   # V, the output at enable that the calibration time is stated from
 LOW_PRECHARGE = 0.3       # V, a partly discharged output (DR6)
 RESTART_PRECHARGE = 0.6   # V, enabled again while in regulation (DR11)
+LATCH_READ = 300e-9       # s after an SW2 opening at which the latch's decision is read
 
 
 def events(waves):
@@ -179,9 +180,36 @@ def por(waves):
     emit("done_at_first_pulse", int(measure.interpolate(time, waves["done"], starts[0]) > LOGIC_THRESHOLD))
 
 
+def latch_flip(waves):
+    """Each pulse opens SW2 at a different current. Currents below the flip point read late and
+    those above it read early; the flip is the middle of the closest pair that reads both ways."""
+    time = waves["time"]
+    rail = np.median(waves["vlogic"])
+    openings = measure.crossings(time, waves["sw2g"], 0.5 * np.median(waves["vin"]), "fall")
+    openings = openings[openings + LATCH_READ < time[-1]]
+    if openings.size < 2:
+        raise measure.MeasureError(f"{openings.size} SW2 openings where the bisection needs several; "
+                                   f"the run ends at {1e6 * time[-1]:.1f} us")
+    current = measure.current_at(time, waves["il"], openings)
+    late = measure.interpolate(time, waves["late"], openings + LATCH_READ) > 0.5 * rail
+    if late.all() or not late.any():
+        reading = "late" if late.all() else "early"
+        raise measure.MeasureError(f"every opening from {1e6 * current.min():.0f} to {1e6 * current.max():.0f} uA "
+                                   f"reads {reading}")
+    highest_late = current[late].max()
+    lowest_early = current[~late].min()
+    emit("latch_flip_ua", 1e6 * 0.5 * (highest_late + lowest_early))
+    emit("latch_bracket_ua", 1e6 * (lowest_early - highest_late))
+    strobes = measure.crossings(time, waves["strobe"], 0.5 * rail, "rise")
+    delays = [strobes[strobes > opening][0] - opening for opening in openings if np.any(strobes > opening)]
+    if len(delays) < openings.size:
+        raise measure.MeasureError("an SW2 opening is not followed by a strobe")
+    emit("strobe_delay_ns", 1e9 * np.array([min(delays), max(delays)]))
+
+
 BENCHES = {"regulation": regulation, "startup": startup, "idle": idle, "en_drop": en_drop,
            "low_precharge": low_precharge, "restart": restart, "detector_stuck": detector_stuck,
-           "por": por}
+           "por": por, "latch_flip": latch_flip}
 REQUIRED = {
     "regulation": ("out", "vref", "vin", "pin", "pout", "il", "hs", "sw1g", "sw2g", "en", "done"),
     "startup": ("out", "vref", "vin", "il", "hs", "sw2g", "en", "done",
@@ -191,6 +219,7 @@ REQUIRED = {
     "restart": ("out", "en", "done", "hs", "sw2g", "vin"),
     "detector_stuck": ("out", "vin", "il", "hs", "sw2g", "stuck"),
     "por": ("vlogic", "vin", "en_i", "hs", "sw1g", "sw2g", "done"),
+    "latch_flip": ("vin", "il", "sw2g", "strobe", "late", "vlogic"),
 }
 REQUIRED["low_precharge"] = REQUIRED["startup"]
 
