@@ -4,12 +4,15 @@
 * The 100 nA mirror is kept small so that its diode recovers quickly from the drain kick when
 * the branches are switched on. The trim reference and PD are longer for matching, and PD
 * runs at 500 nA so that pbias settles within phase A.
+* nref starts from VIN at enable, and until it settles NM drives extra current through PD into
+* P1 and P2. The large trim array makes that tail long, so NR runs at 500 nA and its enable
+* switch is wide. XSR and XSM carry the same current, so their drops cancel in the ratio.
 XP0 ibias ibias vin vin sg13_hv_pmos w=1u l=2u ng=1 $ 100 nA diode
-XPM nref ibias vin vin sg13_hv_pmos w=2.5u l=2u ng=1 $ 2.5x, 250 nA
-XNR nref nref nrs gnd sg13_hv_nmos w=1.5u l=3u ng=5 $ 5 trim units, unit L as the array
-XSR nrs zcd_en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ enable switch
-XNM pbias nref nms gnd sg13_hv_nmos w=3u l=3u ng=10 $ 10 trim units, 500 nA
-XSM nms zcd_en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ enable switch
+XPM nref ibias vin vin sg13_hv_pmos w=5u l=2u ng=1 $ 5x, 500 nA
+XNR nref nref nrs gnd sg13_hv_nmos w=7.5u l=3u ng=25 $ 25 trim units, unit L as the array
+XSR nrs zcd_en gnd gnd sg13_hv_nmos w=6u l=0.45u ng=1 $ fast discharge of nref
+XNM pbias nref nms gnd sg13_hv_nmos w=7.5u l=3u ng=25 $ as NR, 500 nA
+XSM nms zcd_en gnd gnd sg13_hv_nmos w=6u l=0.45u ng=1 $ as XSR
 XPD pbias pbias vin vin sg13_hv_pmos w=0.6u l=1u ng=1 $ 500 nA, L of P1 and P2
 C1 ibias gnd 3f
 C2 nref gnd 5f
@@ -35,8 +38,14 @@ C7 s1 gnd 2f
 C8 lx gnd 10f
 
 * THRESHOLD TRIM
-* A cleared bit steals its binary-weighted current from the reference side, which lowers the
-* threshold, so the bits are inverted first.
+* A cleared bit steals its current from the reference side, which lowers the threshold, so the
+* bits are inverted first.
+* The weights are 3, 6, 11, 21 and 41 units of 20 nA, a little under binary, so that mismatch
+* overlaps adjacent codes instead of opening a gap that the MSB-first search cannot cross.
+* Nominally the carry from code 1 to 2 is a full step, 3 to 4 two thirds of one, 7 to 8 a
+* third, and 15 to 16 is level. The units are 0.3u/3u at 20 nA, three per old unit, which
+* brings the sigma of the 15 to 16 carry to about 0.3 mV. Each bit switch is as wide as its
+* current, so every source sits at the same small drop.
 XIP0 tb0 trim0 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1 $ minimum
 XIN0 tb0 trim0 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
 XIP1 tb1 trim1 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1 $ minimum
@@ -47,16 +56,16 @@ XIP3 tb3 trim3 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1 $ minimum
 XIN3 tb3 trim3 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
 XIP4 tb4 trim4 vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1 $ minimum
 XIN4 tb4 trim4 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
-XT0 vb nref t0 gnd sg13_hv_nmos w=0.3u l=3u ng=1 $ unit, 50 nA, long for matching
-XT1 vb nref t1 gnd sg13_hv_nmos w=0.6u l=3u ng=2 $ 2 units
-XT2 vb nref t2 gnd sg13_hv_nmos w=1.2u l=3u ng=4 $ 4 units
-XT3 vb nref t3 gnd sg13_hv_nmos w=2.4u l=3u ng=8 $ 8 units
-XT4 vb nref t4 gnd sg13_hv_nmos w=4.8u l=3u ng=16 $ 16 units
-XB0 t0 tb0 tcom gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ bit switch
-XB1 t1 tb1 tcom gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ bit switch
-XB2 t2 tb2 tcom gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ bit switch
-XB3 t3 tb3 tcom gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ bit switch
-XB4 t4 tb4 tcom gnd sg13_hv_nmos w=2u l=0.45u ng=1 $ bit switch
+XT0 vb nref t0 gnd sg13_hv_nmos w=0.9u l=3u ng=3 $ 3 units of 0.3u/3u, 60 nA
+XT1 vb nref t1 gnd sg13_hv_nmos w=1.8u l=3u ng=6 $ 6 units
+XT2 vb nref t2 gnd sg13_hv_nmos w=3.3u l=3u ng=11 $ 11 units, 2 under binary
+XT3 vb nref t3 gnd sg13_hv_nmos w=6.3u l=3u ng=21 $ 21 units, 1 over the lower bits
+XT4 vb nref t4 gnd sg13_hv_nmos w=12.3u l=3u ng=41 $ 41 units, equal to the lower bits
+XB0 t0 tb0 tcom gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ 1/6 um per unit
+XB1 t1 tb1 tcom gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ 1/6 um per unit
+XB2 t2 tb2 tcom gnd sg13_hv_nmos w=1.8u l=0.45u ng=1 $ 1/6 um per unit
+XB3 t3 tb3 tcom gnd sg13_hv_nmos w=3.5u l=0.45u ng=1 $ 1/6 um per unit
+XB4 t4 tb4 tcom gnd sg13_hv_nmos w=6.8u l=0.45u ng=1 $ 1/6 um per unit
 * The trim mirror gate rises to VIN while disabled, so the sinks also need the enable switch.
 XST tcom zcd_en gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 $ full trim current
 C13 tcom gnd 2f
