@@ -144,6 +144,30 @@ Detector offset wider than its trim span (DR25)
    +98 uA. Sample 1 still ends on code 1, because its M1 is drawn 4.1 sigma low (-9.1 mV),
    which moves its threshold up by 8 mV.
 
+Trim carries wider than two steps (DR33)
+   Over 30 mismatch samples at tt the binary trim stepped from -0.44 to +1.40 mV between codes
+   15 and 16, with a sigma of 0.43 mV against a nominal 0.52 mV, and the 7 to 8 carry reached
+   1.05 mV. A calibration that lands in such a gap opens SW2 up to about 230 uA late, and the
+   MSB-first search cannot step across it. The 15 to 16 carry switches every trim unit, so its
+   spread is set by the area of the whole array. The narrow switches of the upper bits also
+   made each of their carries about 0.1 mV short. The units are now 0.3u/3u at 20 nA, three to
+   each old unit, weighted 3, 6, 11, 21 and 41 so that the upper carries are a third of a step
+   or level and mismatch gives overlaps. Each bit switch is as wide as its current. Over the
+   same 30 samples the 15 to 16 carry spans -0.72 to +0.84 mV with a sigma of 0.32 mV, and the
+   widest carry is 1.24 mV, from code 1 to 2 (sample 20), where the weights are still binary.
+   The code 16 sigma is 2.15 mV.
+
+   The larger array holds nref above its final value for longer after enable, and NM passes
+   the excess through PD to P1 and P2. With NR left at 250 nA the VIN current while on rose by
+   1.9 uA at ff_hot. NR now runs at 500 nA and the enable switches of NR and NM are 6 um wide,
+   which leaves a rise of 0.46 uA (10.48 uA at ff_hot and code 31). A late enable for NM
+   through an RC removed the rise, but at ss_cold vb then reached its operating point only at
+   about 142 ns, just before the end of phase A.
+
+   Runs: ``signoff sim benches/crossings.toml zcd_carry --corner tt --samples 30`` and
+   ``signoff sim benches/crossings.toml zcd --corner tt,ss_cold,ff_hot`` on e74b864. The old
+   figures are from the same commands with the schematic of 35daa21.
+
 Bias too slow after enable with long current sources
    The first resize made P1 and P2 2 um long with PD still at 250 nA. pbias then slewed for
    more than 100 ns after enable and the delay at tt rose to 85 ns at code 0. P1, P2 and PD
