@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 RTL := rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
 LAYOUTS := build/gds/polarity_latch.gds
 
-.PHONY: all build layout pictures unit test regulation valley idle reviews crossings clean
+.PHONY: all build layout pictures unit test regulation idle reviews crossings clean
 
 all: regulation
 
@@ -29,11 +29,6 @@ pictures: $(LAYOUTS)
 # whole circuit at the typical corner, every VIN and load of the regulation rows
 regulation: build
 	signoff sim signoff/taubuck.toml regulation --corner tt
-	$(PYTHON) -m taubuck.cost build/signoff/taubuck.sim.regulation/spec
-
-# every load of the regulation rows at every corner, with the bound on the light-load runs lifted
-valley: build
-	signoff sim signoff/taubuck.toml regulation --corner tt,ss_cold,ff_hot --at points=999999
 	$(PYTHON) -m taubuck.cost build/signoff/taubuck.sim.regulation/spec
 
 # idle current over whole no-load pulse periods: about 1 ms of simulation and some hours of CPU

@@ -3,9 +3,8 @@ taubuck regulation: enable, calibration and bursts into a resistive or current l
 .include benches/board.spice
 .param rload=1e12 iload=0 bursts=3 tstop=400u
 
-* The light-load runs of the valley rows take 14 to 17 CPU minutes each, and their twelve would
-* take CI past an hour, so sign-off bounds them at 3,000 points and make valley lifts the bound.
-.param points={iload > 0 ? 3000 : 150000}
+* The point budget only stops a runaway run. The longest record, at 40 uA, takes about 80,000.
+.param points=150000
 
 * OUT starts where the 15 calibration pulses of about 3.6 mV, less what the load takes over the
 * 28 us from EN to the end of calibration, leave it just under VREF. No soft start is then

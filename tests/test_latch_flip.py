@@ -1,0 +1,94 @@
+import numpy as np
+import pytest
+
+from taubuck import post
+
+RAIL = 1.2
+VIN = 3.0
+
+
+def flip_run(path, currents, flip, strobe_delay=4e-9, strobes=True, reads=None):
+    """One SW2 opening a microsecond at each given current (A). The latch reads late, and holds
+    it until the next strobe, wherever the current is below the flip point, or as reads gives."""
+    time = np.arange(0, (len(currents) + 1) * 1e-6, 1e-9)
+    sw2g = np.zeros_like(time)
+    il = np.zeros_like(time)
+    strobe = np.zeros_like(time)
+    late = np.zeros_like(time)
+    for index, current in enumerate(currents):
+        start = 0.5e-6 + index * 1e-6
+        opening = start + 300e-9
+        phase_b = (time >= start) & (time < opening + 10e-9)
+        # the gate falls through VIN/2 at the opening, where the current is the one given
+        sw2g[phase_b] = VIN * np.clip((opening + 2e-9 - time[phase_b]) / 4e-9, 0, 1)
+        il[phase_b] = current + 6e3 * (opening - time[phase_b])
+        sample = opening + strobe_delay
+        if strobes:
+            edges = np.clip((time - sample) / 1e-9 + 0.5, 0, 1) * np.clip((sample + 20e-9 - time) / 1e-9, 0, 1)
+            strobe = np.maximum(strobe, RAIL * edges)
+        reads_late = current < flip if reads is None else reads[index]
+        late[time >= sample + 5e-9] = RAIL if reads_late else 0.0
+    columns = {"time": time, "vin": np.full_like(time, VIN), "il": il, "sw2g": sw2g,
+               "strobe": strobe, "late": late, "vlogic": np.full_like(time, RAIL)}
+    names = list(columns)
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names),
+               comments="", fmt="%.9e")
+    return path
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+BISECTION = [-300e-6, 310e-6, -3e-6, 150e-6, 72e-6, 36e-6, 18e-6, 9e-6, 14e-6, 16e-6, 15e-6]
+
+
+def test_flip_between_the_closest_pair(tmp_path, capsys):
+    path = flip_run(tmp_path / "w.txt", BISECTION, flip=14.5e-6)
+    assert post.main(["post", "latch_flip", str(path)]) == 0
+    found = figures(capsys)
+    assert found["latch_flip_ua"] == pytest.approx([14.5], abs=0.05)
+    assert found["latch_bracket_ua"] == pytest.approx([1.0], abs=0.05)
+    assert found["strobe_delay_ns"] == pytest.approx([4.0, 4.0], abs=0.1)
+
+
+def test_negative_flip_keeps_its_sign(tmp_path, capsys):
+    currents = [-300e-6, 310e-6, 5e-6, -80e-6, -40e-6, -20e-6, -30e-6, -25e-6]
+    path = flip_run(tmp_path / "w.txt", currents, flip=-27e-6)
+    assert post.main(["post", "latch_flip", str(path)]) == 0
+    found = figures(capsys)
+    assert found["latch_flip_ua"] == pytest.approx([-27.5], abs=0.05)
+    assert found["latch_bracket_ua"] == pytest.approx([5.0], abs=0.05)
+
+
+def test_reading_out_of_order_shows_a_negative_bracket(tmp_path, capsys):
+    # 20 uA reads late and 10 uA early: the flip is their middle and the bracket is negative
+    currents = [-300e-6, 300e-6, 20e-6, 10e-6]
+    path = flip_run(tmp_path / "w.txt", currents, flip=0.0, reads=[True, False, True, False])
+    assert post.main(["post", "latch_flip", str(path)]) == 0
+    found = figures(capsys)
+    assert found["latch_flip_ua"] == pytest.approx([15.0], abs=0.05)
+    assert found["latch_bracket_ua"] == pytest.approx([-10.0], abs=0.05)
+
+
+def test_every_opening_on_one_side_fails(tmp_path, capsys):
+    path = flip_run(tmp_path / "w.txt", [50e-6, 80e-6, 120e-6], flip=200e-6)
+    assert post.main(["post", "latch_flip", str(path)]) == 1
+    assert "reads late" in capsys.readouterr().err
+
+
+def test_opening_without_a_strobe_fails(tmp_path, capsys):
+    path = flip_run(tmp_path / "w.txt", BISECTION, flip=14.5e-6, strobes=False)
+    assert post.main(["post", "latch_flip", str(path)]) == 1
+    assert "strobe" in capsys.readouterr().err
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    path = tmp_path / "w.txt"
+    np.savetxt(path, np.array([[0.0, 1.0], [1e-9, 1.0]]), header="time vin", comments="")
+    assert post.main(["post", "latch_flip", str(path)]) == 1
+    assert "missing vectors" in capsys.readouterr().err
