@@ -36,11 +36,13 @@ valley: build
 	signoff sim signoff/taubuck.toml regulation --corner tt,ss_cold,ff_hot --at points=999999
 	$(PYTHON) -m taubuck.cost build/signoff/taubuck.sim.regulation/spec
 
-# idle current over whole no-load pulse periods: about 1 ms of simulation and some hours of CPU
+# idle current over the full-length record: the load comes off at the first pulse after calibration,
+# while that burst still runs, so the first no-load burst comes at about 1.4 ms; the run takes about
+# 1.7 ms, 900,000 points and an hour of CPU, with every time-out tripled (benches/idle_full.toml)
 # (a budget of a million points or more reads as 1e+06, which stop after does not take)
 idle: build
-	signoff sim signoff/taubuck.toml idle --corner tt --at points=999999
-	$(PYTHON) -m taubuck.cost build/signoff/taubuck.sim.idle/spec
+	signoff sim benches/idle_full.toml idle --corner tt --at full_length=1 --at points=999999
+	$(PYTHON) -m taubuck.cost build/signoff/idle_full.sim.idle/spec
 
 # whole-circuit runs of the open review items at the typical corner: some hours of CPU
 REVIEWS := low_precharge light_load_calibration restart detector_stuck

@@ -20,6 +20,10 @@ OUTPUT_CAPACITANCE = 100e-9
 STARTUP_PRECHARGE = 0.5   # V, the output at enable that the calibration time is stated from
 LOW_PRECHARGE = 0.3       # V, a partly discharged output (DR6)
 RESTART_PRECHARGE = 0.6   # V, enabled again while in regulation (DR11)
+BALANCE_LEAD = 1e-6       # s, OUT is read this long before a no-load burst
+BALANCE_SETTLE = 5e-6     # s, after the last pulse of the burst
+BALANCE_QUIET = 20e-6     # s, shortest quiet stretch that gives the drain
+BALANCE_FALL = 50e-6      # V, least fall of OUT over that stretch
 
 
 def events(waves):
@@ -93,21 +97,72 @@ def startup(waves, precharge=STARTUP_PRECHARGE):
     emit("valley_error_mv", 1e3 * (measure.valleys(time, waves["out"], led, reached[0], not_before=reached[0]) - vref))
 
 
+def load_off(waves):
+    """Time of the last point with the load on."""
+    time, load = waves["time"], waves["iload"]
+    if load[0] <= 0:
+        raise measure.MeasureError("the load is off when the run starts")
+    off = np.nonzero(load < 0.5 * load[0])[0]
+    if off.size == 0:
+        raise measure.MeasureError(f"the load never comes off; the run ends at {1e6 * time[-1]:.1f} us")
+    return time[off[0] - 1]
+
+
+def balance(time, iin, out, starts, burst, end):
+    """VIN current from the charge balance of one burst: its VIN charge above the quiet current,
+    spread over the period in which the drain takes back its OUT step, plus the quiet current.
+
+    The quiet stretch runs from BALANCE_SETTLE after the burst's last pulse to BALANCE_LEAD before
+    end. Returns the current, that period and the quiet current.
+    """
+    pulses = starts[(starts >= burst) & (starts < end)]
+    opening = burst - BALANCE_LEAD
+    closing = pulses[-1] + BALANCE_SETTLE
+    quiet_end = end - BALANCE_LEAD
+    if quiet_end - closing < BALANCE_QUIET:
+        raise measure.MeasureError(f"{1e6 * (quiet_end - closing):.1f} us of quiet after the burst at "
+                                   f"{1e6 * burst:.1f} us; the charge balance needs {1e6 * BALANCE_QUIET:.0f} us")
+
+    quiet_time, quiet_out = measure.window(time, out, closing, quiet_end)
+    drain = -np.polyfit(quiet_time - closing, quiet_out, 1)[0]
+    if drain * (quiet_end - closing) < BALANCE_FALL:
+        raise measure.MeasureError(f"OUT does not fall after the burst at {1e6 * burst:.1f} us")
+    quiet = measure.mean_over(time, iin, closing, quiet_end)
+
+    before, after = measure.interpolate(time, out, [opening, closing])
+    step = after - before + drain * (closing - opening)
+    if step <= 0:
+        raise measure.MeasureError(f"OUT does not step up over the burst at {1e6 * burst:.1f} us")
+    period = step / drain
+    charge = (measure.mean_over(time, iin, opening, closing) - quiet) * (closing - opening)
+    return quiet + charge / period, period, quiet
+
+
 def idle(waves):
-    """The load is taken off at the first pulse after calibration. The current is averaged over
-    whole no-load pulse periods, from the first no-load burst to the last one recorded."""
+    """The 150 uA load stays on through calibration and comes off at the point that the deck
+    chose. The current is averaged over whole no-load pulse periods, from the first no-load
+    burst to the last one recorded, and checked by the charge balance of the first."""
     time = waves["time"]
+    check_precharge(waves, STARTUP_PRECHARGE)
     _, t_done, starts, _ = events(waves)
-    after = starts[starts > t_done]
-    if after.size == 0:
-        raise measure.MeasureError("no pulse after calibration")
+    t_off = load_off(waves)
+    if t_off < t_done:
+        raise measure.MeasureError(f"the load comes off at {1e6 * t_off:.1f} us, before cal_done")
     burst_starts = measure.bursts(starts, BURST_GAP)
-    free = burst_starts[burst_starts > after[0]]
+    free = burst_starts[burst_starts > t_off]
     if free.size < 2:
         raise measure.MeasureError(f"{free.size} no-load bursts where two are needed for a whole period; "
                                    f"the run ends at {1e6 * time[-1]:.1f} us")
+
     emit("iq_ua", 1e6 * measure.mean_over(time, waves["iin"], free[0], free[-1]))
     emit("idle_periods", free.size - 1)
+    emit("idle_period_us", 1e6 * (free[-1] - free[0]) / (free.size - 1))
+    current, period, quiet = balance(time, waves["iin"], waves["out"], starts, free[0], free[1])
+    emit("iq_balance_ua", 1e6 * current)
+    emit("balance_period_us", 1e6 * period)
+    emit("iq_quiet_ua", 1e6 * quiet)
+    emit("load_off_us", 1e6 * t_off)
+    emit("idle_burst_us", 1e6 * free)
 
 
 def en_drop(waves):
@@ -186,7 +241,7 @@ REQUIRED = {
     "regulation": ("out", "vref", "vin", "pin", "pout", "il", "hs", "sw1g", "sw2g", "en", "done"),
     "startup": ("out", "vref", "vin", "il", "hs", "sw2g", "en", "done",
                 "trim0", "trim1", "trim2", "trim3", "trim4"),
-    "idle": ("iin", "hs", "sw2g", "vin", "en", "done"),
+    "idle": ("out", "iin", "iload", "hs", "sw2g", "vin", "en", "done"),
     "en_drop": ("out", "vin", "en", "sw1g", "sw2g"),
     "restart": ("out", "en", "done", "hs", "sw2g", "vin"),
     "detector_stuck": ("out", "vin", "il", "hs", "sw2g", "stuck"),

@@ -117,27 +117,6 @@ def test_run_with_too_few_bursts_fails(tmp_path, capsys):
     assert "bursts after calibration" in capsys.readouterr().err
 
 
-def test_idle_averages_whole_no_load_periods(tmp_path, capsys):
-    # 3 uA up to the first no-load burst (40 us), then 1 uA with 20 us more for 1 us at each
-    # burst: 1.95 uA over whole periods, and a window that began or ended mid-period would not
-    # give it
-    def iin(time):
-        spike = np.isin(np.floor(time / PERIOD), [2, 3, 4, 5]) & (time % PERIOD < 1e-6)
-        return np.where(time < 40e-6, 3e-6, 1e-6 + 19e-6 * spike)
-
-    path = rewrite(converter(tmp_path / "w.txt"), iin=iin)
-    assert post.main(["post", "idle", str(path)]) == 0
-    found = figures(capsys)
-    assert found["iq_ua"] == pytest.approx([1.95], abs=0.02)
-    assert found["idle_periods"] == [4.0]
-
-
-def test_idle_run_too_short_fails(tmp_path, capsys):
-    path = rewrite(converter(tmp_path / "w.txt"), end=60e-6, iin=lambda time: np.full(len(time), 1e-6))
-    assert post.main(["post", "idle", str(path)]) == 1
-    assert "1 no-load bursts where two are needed" in capsys.readouterr().err
-
-
 def test_startup_valley_waits_for_vref(tmp_path, capsys):
     # OUT rises from 0.55 V after calibration and reaches VREF at 28 us, then regulates with
     # valleys 4 mV under VREF; the lowest OUT after calibration is 50 mV under
@@ -297,3 +276,92 @@ def test_por_catches_early_switching_and_a_done_state(tmp_path, capsys):
     found = figures(capsys)
     assert found["switch_on_ns"] == pytest.approx([50.0], abs=1.5)
     assert found["done_at_first_pulse"] == [1.0]
+
+
+IDLE_PERIOD = 100e-6
+
+
+def idling(path, load_off=30e-6, bursts=3, step=1.2e-3, columns=None):
+    """A run with known idle figures: enable at 1 us, calibration done at 15 us, the load off at
+    load_off, then single pulses every 100 us from 40 us. VIN draws 3 uA with the load on and
+    0.3 uA without, plus a 30 pC triangle over the first microsecond of each no-load pulse,
+    0.6 uA in all.
+    OUT starts at the 0.5 V precharge, steps up by step over each pulse and drains at 12 mV/ms."""
+    time = np.arange(0, 40e-6 + bursts * IDLE_PERIOD - 50e-6, 10e-9)
+    en = np.where(time > 1e-6, 1.2, 0.0)
+    done = np.where(time > 15e-6, 1.2, 0.0)
+    free = 40e-6 + IDLE_PERIOD * np.arange(bursts)
+    pulses = [16e-6, 17e-6, 18e-6, 19e-6, 25e-6, *free]
+    hs = np.zeros_like(time)
+    for start in pulses:
+        hs[(time >= start) & (time < start + 100e-9)] = 1.2
+    since = time[:, None] - free[None, :]
+    charge = 60e-6 * np.clip(1 - np.abs(since - 0.5e-6) / 0.5e-6, 0, None).sum(axis=1)
+    iin = np.where(time <= load_off, 3e-6, 0.3e-6 + charge)
+    rise = np.clip(since / 1e-6, 0, 1).sum(axis=1)
+    out = np.where(time < 30e-6, 0.5 + 0.1 * time / 30e-6, 0.6 - 12.0 * (time - 30e-6) + step * rise)
+    table = {"time": time, "out": out, "iin": iin, "iload": np.where(time <= load_off, 150e-6, 0.0),
+             "hs": hs, "sw2g": np.zeros_like(time), "vin": np.full_like(time, 3.0), "en": en, "done": done}
+    return write_columns(path, {name: table[name] for name in columns or table})
+
+
+def test_idle_figures(tmp_path, capsys):
+    assert post.main(["post", "idle", str(idling(tmp_path / "w.txt"))]) == 0
+    found = figures(capsys)
+    assert found["iq_ua"] == pytest.approx([0.6], abs=0.002)
+    assert found["idle_periods"] == [2.0]
+    assert found["idle_period_us"] == pytest.approx([100.0], abs=0.02)
+    assert found["iq_balance_ua"] == pytest.approx([0.6], abs=0.005)
+    assert found["balance_period_us"] == pytest.approx([100.0], abs=0.5)
+    assert found["iq_quiet_ua"] == pytest.approx([0.3], abs=1e-4)
+    assert found["load_off_us"] == pytest.approx([30.0], abs=0.01)
+    assert found["idle_burst_us"] == pytest.approx([40.0, 140.0, 240.0], abs=0.01)
+
+
+def test_idle_balance_follows_the_output_step(tmp_path, capsys):
+    # a step twice as large needs twice the period to drain, so the burst's 30 pC spread over
+    # 200 us: 0.45 uA by balance, while the whole periods still give 0.6 uA
+    assert post.main(["post", "idle", str(idling(tmp_path / "w.txt", step=2.4e-3))]) == 0
+    found = figures(capsys)
+    assert found["iq_ua"] == pytest.approx([0.6], abs=0.002)
+    assert found["iq_balance_ua"] == pytest.approx([0.45], abs=0.005)
+    assert found["balance_period_us"] == pytest.approx([200.0], abs=1.0)
+
+
+def test_idle_run_too_short_fails(tmp_path, capsys):
+    assert post.main(["post", "idle", str(idling(tmp_path / "w.txt", bursts=1))]) == 1
+    assert "1 no-load bursts where two are needed" in capsys.readouterr().err
+
+
+def test_idle_load_that_stays_on_fails(tmp_path, capsys):
+    assert post.main(["post", "idle", str(idling(tmp_path / "w.txt", load_off=1.0))]) == 1
+    assert "the load never comes off; the run ends at 290.0 us" in capsys.readouterr().err
+
+
+def test_idle_load_off_before_calibration_fails(tmp_path, capsys):
+    assert post.main(["post", "idle", str(idling(tmp_path / "w.txt", load_off=10e-6))]) == 1
+    assert "before cal_done" in capsys.readouterr().err
+
+
+def test_idle_record_without_load_or_output_fails(tmp_path, capsys):
+    # the table of the deck before the load column was added
+    path = idling(tmp_path / "w.txt", columns=("time", "iin", "hs", "sw2g", "vin", "en", "done"))
+    assert post.main(["post", "idle", str(path)]) == 1
+    assert "missing vectors out, iload" in capsys.readouterr().err
+
+
+def test_idle_truncated_record_fails(tmp_path, capsys):
+    path = idling(tmp_path / "w.txt")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1] + [lines[-1].rsplit(" ", 2)[0]]))
+    assert post.main(["post", "idle", str(path)]) == 1
+    assert "7 fields where 9 were named" in capsys.readouterr().err
+
+
+def test_idle_flat_output_fails(tmp_path, capsys):
+    path = idling(tmp_path / "w.txt")
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 1] = np.where(data[:, 0] < 1e-6, 0.5, 0.6)
+    np.savetxt(path, data, header="time out iin iload hs sw2g vin en done", comments="", fmt="%.9e")
+    assert post.main(["post", "idle", str(path)]) == 1
+    assert "OUT does not fall after the burst at 40.0 us" in capsys.readouterr().err
