@@ -222,6 +222,26 @@ Sequencer nodes past their rails
    stack, to keep the output's fall off ``vn``, slowed the rise of ``hs_on`` and lowered the
    peak current by 0.1%, so that stack keeps its first order.
 
+Latch sampling late, calibration landing past +150 uA (DR30)
+   The strobe rose 9.3 ns after SW2's gate passed VIN/2 at tt and 19 ns at ss_cold, because
+   it came through ``u``, ``zcd_en`` and a starved ramp. By then LX rings up toward 2 x OUT, so
+   the latch read a positive residual current as late, and at ss_cold and 2.0 V the search
+   settled where SW2 opened at +154 to +155 uA. The strobe now starts from a flag of the power
+   stage, ``sample``, which follows SW2's gate by a fixed RC delay.
+
+   We put the RC on VLOGIC first, from ``sw2_off`` through 40 kohm of rppd into 75 fF, read by
+   the strobe NOR. The strobe then came 4.3 to 10.2 ns after the opening (``latch_flip`` bench,
+   tt, ss_cold and ff_hot at both VIN and VLOGIC ends), and the flip point spread from -3.6 to
+   +46.6 uA. Read by a NAND with its NMOS first, it came 5.0 to 15.0 ns after, and the flip
+   reached +78.9 uA. At 1.08 V the thresholds of the sg13_hv devices are most of the rail, so the
+   point at which a gate reads a slow RC edge moves with the rail, and at ss_cold the PMOS stack
+   of the NOR barely turns on. The RC is now on VIN, from the SW2 driver's input ``g2_b``
+   through 80 kohm of rppd into 32 fF, read by a VIN inverter near VIN/2 and shifted to VLOGIC
+   by one inverter. The strobe comes 3.0 to 5.3 ns after the opening and the flip point lies
+   between -16.8 and +16.2 uA over the same twelve cases. With 96 fF at 40 kohm the 6.5 kohm
+   run at ff_hot and 3.3 V lost 1.2 points of efficiency, so the capacitor was made small and
+   the resistor long, and the VIN inverter minimum.
+
 Calibration arm left floating
    ``arm`` floated low from the end of a calibration pulse until ``cal_pulse`` fell, up to half
    a clock. A weak NMOS gated by ``cal_pulse`` now holds it low. It is on only while the pass
@@ -286,6 +306,13 @@ Stops in the control section
    deleted by its number, which counts the saved vectors too. ``stop at`` did not parse in any
    form tried, so a stop at a time is written ``stop when time > T``. A point budget of a
    million or more reads as ``1e+06``, which ``stop after`` does not take.
+
+Verilog delays in a co-simulated stimulus
+   The first ``latch_flip`` bench timed ``zc`` with delays inside an Icarus module run by
+   d_cosim. ngspice stopped with "time reversal in Icarus Shim VPI", because a rejected time
+   step moves ngspice back in time, which Icarus cannot follow. The co-simulated logic is safe
+   because it only reacts to its inputs. The bench now sets ``zc`` from the control section: it
+   stops as ``ls_on`` rises, alters a pulse source to fire at the chosen time and resumes.
 
 ``resume`` after the end of a run
    A profiling copy of the startup deck stopped every 10 us and resumed. Once the run had

@@ -240,8 +240,8 @@ def latch_flip(waves):
     those above it read early; the flip is the middle of the closest pair that reads both ways."""
     time = waves["time"]
     rail = np.median(waves["vlogic"])
-    openings = measure.crossings(time, waves["sw2g"], 0.5 * np.median(waves["vin"]), "fall")
-    openings = openings[openings + LATCH_READ < time[-1]]
+    every_opening = measure.crossings(time, waves["sw2g"], 0.5 * np.median(waves["vin"]), "fall")
+    openings = every_opening[every_opening + LATCH_READ < time[-1]]
     if openings.size < 2:
         raise measure.MeasureError(f"{openings.size} SW2 openings where the bisection needs several; "
                                    f"the run ends at {1e6 * time[-1]:.1f} us")
@@ -255,11 +255,22 @@ def latch_flip(waves):
     lowest_early = current[~late].min()
     emit("latch_flip_ua", 1e6 * 0.5 * (highest_late + lowest_early))
     emit("latch_bracket_ua", 1e6 * (lowest_early - highest_late))
-    strobes = measure.crossings(time, waves["strobe"], 0.5 * rail, "rise")
-    delays = [strobes[strobes > opening][0] - opening for opening in openings if np.any(strobes > opening)]
-    if len(delays) < openings.size:
-        raise measure.MeasureError("an SW2 opening is not followed by a strobe")
+    # exactly one strobe between one opening and the next, or a pulse votes with a stale reading
+    rises = measure.crossings(time, waves["strobe"], 0.5 * rail, "rise")
+    falls = measure.crossings(time, waves["strobe"], 0.5 * rail, "fall")
+    bounds = np.append(every_opening, time[-1])[1:openings.size + 1]
+    delays, widths = [], []
+    for opening, bound in zip(openings, bounds):
+        inside = rises[(rises > opening) & (rises < bound)]
+        if inside.size != 1:
+            raise measure.MeasureError(f"{inside.size} strobes after the SW2 opening at {1e6 * opening:.3f} us")
+        ends = falls[falls > inside[0]]
+        if ends.size == 0:
+            raise measure.MeasureError(f"the strobe after the SW2 opening at {1e6 * opening:.3f} us never ends")
+        delays.append(inside[0] - opening)
+        widths.append(ends[0] - inside[0])
     emit("strobe_delay_ns", 1e9 * np.array([min(delays), max(delays)]))
+    emit("strobe_width_ns", 1e9 * min(widths))
 
 
 BENCHES = {"regulation": regulation, "startup": startup, "idle": idle, "en_drop": en_drop,

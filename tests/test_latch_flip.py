@@ -7,7 +7,7 @@ RAIL = 1.2
 VIN = 3.0
 
 
-def flip_run(path, currents, flip, strobe_delay=4e-9, strobes=True, reads=None):
+def flip_run(path, currents, flip, strobe_delay=4e-9, strobes=True, reads=None, extra_strobe=None):
     """One SW2 opening a microsecond at each given current (A). The latch reads late, and holds
     it until the next strobe, wherever the current is below the flip point, or as reads gives."""
     time = np.arange(0, (len(currents) + 1) * 1e-6, 1e-9)
@@ -26,6 +26,8 @@ def flip_run(path, currents, flip, strobe_delay=4e-9, strobes=True, reads=None):
         if strobes:
             edges = np.clip((time - sample) / 1e-9 + 0.5, 0, 1) * np.clip((sample + 20e-9 - time) / 1e-9, 0, 1)
             strobe = np.maximum(strobe, RAIL * edges)
+        if extra_strobe == index:
+            strobe[(time >= opening + 100e-9) & (time < opening + 110e-9)] = RAIL
         reads_late = current < flip if reads is None else reads[index]
         late[time >= sample + 5e-9] = RAIL if reads_late else 0.0
     columns = {"time": time, "vin": np.full_like(time, VIN), "il": il, "sw2g": sw2g,
@@ -54,6 +56,7 @@ def test_flip_between_the_closest_pair(tmp_path, capsys):
     assert found["latch_flip_ua"] == pytest.approx([14.5], abs=0.05)
     assert found["latch_bracket_ua"] == pytest.approx([1.0], abs=0.05)
     assert found["strobe_delay_ns"] == pytest.approx([4.0, 4.0], abs=0.1)
+    assert found["strobe_width_ns"] == pytest.approx([19.5], abs=0.2)
 
 
 def test_negative_flip_keeps_its_sign(tmp_path, capsys):
@@ -92,3 +95,9 @@ def test_missing_column_fails(tmp_path, capsys):
     np.savetxt(path, np.array([[0.0, 1.0], [1e-9, 1.0]]), header="time vin", comments="")
     assert post.main(["post", "latch_flip", str(path)]) == 1
     assert "missing vectors" in capsys.readouterr().err
+
+
+def test_second_strobe_in_a_pulse_fails(tmp_path, capsys):
+    path = flip_run(tmp_path / "w.txt", BISECTION, flip=14.5e-6, extra_strobe=3)
+    assert post.main(["post", "latch_flip", str(path)]) == 1
+    assert "2 strobes" in capsys.readouterr().err
