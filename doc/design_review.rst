@@ -375,6 +375,132 @@ detector window were found sound.
        splits conduction by switch.
      - Recorded here. The plan's table is replaced by DR26's measured one.
 
+Review of the corners work
+--------------------------
+
+The corners work was run as it landed, in one clean-clone CI run, in review runs of the
+regulation deck with LX, the strobe and the latch saved, and in ``make idle``. Its findings are
+below. Run N is ``signoff sim signoff/taubuck.toml latch_flip --corner tt,ss_cold,ff_hot`` and
+run P is ``signoff run signoff/taubuck.toml -j 7``, both on commit 6c03695. Run Z is
+``signoff sim benches/crossings.toml zcd_carry --corner tt --samples 30`` on e74b864.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Status and cover
+   * - DR30
+     - high
+     - ``zcd_current`` was +153.6 to +155.3 uA at ss_cold and 2.0 V. The latch sampled 9.3 ns
+       (tt) and 19 ns (ss_cold) after SW2's gate passed VIN/2, through ``u``, ``zcd_en`` and a
+       starved ramp, while LX rang up toward twice OUT, so the search read +88 uA as late and
+       kept +150 to +155 uA. It also rounds down by up to one step.
+     - The strobe starts from the power stage's ``sample`` flag, which follows the SW2
+       driver's input through 80 kohm of rppd into 32 fF on VIN, read near VIN/2 and shifted to
+       VLOGIC. The sequencer gates it with ``vn`` until phase B has ended. Rounding down is
+       kept. Two first cuts with the RC on VLOGIC missed (design failures).
+     - Row ``latch_flip`` on the new block bench, met at -16.8 to +16.2 uA over the three
+       corners, both VIN ends and both VLOGIC ends, with the strobe 3.0 to 5.3 ns after the
+       opening (run N). Row ``zcd_current`` met at +12.7 to +57.2 uA (run P), and
+       ``zcd_current_mismatch`` and ``trim_code`` (run P, figures in the README).
+   * - DR31
+     - high
+     - Every regulation run with a current load stopped at 3,000 points, so the valley row had
+       no figure in CI, and ``make`` on a clean clone ended with an error.
+     - The bound is lifted. The deck's point budget of 150,000 only stops a runaway run.
+     - Row ``valley`` met at -0.65 to -4.26 mV at every corner, VIN end and load (run P). The
+       light-load runs take 76,424 to 109,705 points and 8.0 to 10.7 CPU minutes on a machine
+       with nine runs on eight cores.
+   * - DR32
+     - high
+     - The idle run stopped at 30.3 us in CI, and ``make idle`` stopped at the bench's 30-minute
+       time-out. Run to its end, the record was 1.67 ms long, because the load came off
+       mid-burst and OUT had to drain 15.9 mV before the first no-load burst.
+     - The load stays on until OUT falls back through VREF + 1 mV after the first
+       comparator-led burst, so the whole no-load period follows about 0.1 ms later. The deck
+       starts from the unpowered state (``uic``). ``make idle`` runs the full-length record with
+       every time-out tripled. A charge balance over one no-load burst is printed beside the
+       average.
+     - Row ``idle_current`` met at 0.610 uA in a 467 us record of 290,650 points and 19.7 CPU
+       minutes, with 0.610 uA by charge balance. The full-length ``make idle`` gave 0.609 uA
+       over 1.47 ms and 783,861 points (both on commit 22f1807).
+   * - DR33
+     - medium
+     - Over 30 mismatch samples of the detector bench the 15-to-16 carry spanned -0.44 to
+       +1.40 mV against a 0.5 mV step, about 240 uA at tt.
+     - The trim units are three times as many at 20 nA, weighted 3, 6, 11, 21 and 41, so that
+       the upper carries are level or a third of a step and mismatch makes overlaps. NR and NM
+       are 25 units at 500 nA.
+     - The 15-to-16 carry now spans -0.72 to +0.84 mV, and the widest carry of the 30 samples
+       is 1.24 mV at code 1 to 2, under two nominal steps of 0.64 to 0.73 mV (run Z). See DR34.
+
+Review of the sampling and trim change
+--------------------------------------
+
+The new sample flag and the sub-binary trim change the plan. A reader who had only the
+specification and the changed plan worked cases through it by hand, without simulating, and
+reported the faults below. The strobe's order at the phases, a timeout pulse, back-to-back
+calibration pulses, EN dropped, regulation with ``cal_mode`` low, the damping switch, the
+energy of the new devices (about 1 pJ a pulse), the headroom, the search with the new weights
+and the span with a 3 sigma offset were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Status and cover
+   * - DR34
+     - high
+     - The step is now 0.64 to 0.73 mV, 102 to 117 uA at tt, and every carry that switches the
+       two lowest bits has the same spread as code 1 to 2. A die with a 1.24 mV step (run Z)
+       that calibrates there opens SW2 up to about +16 + 198 = +214 uA.
+     - A sixth bit would halve the step, but the specification fixes a 5-bit trim. The
+       remaining mend is a smaller detector offset, so that a finer step still covers the
+       span. Not done in this change.
+     - Open, on the pending list (``zcd_step_gap``). Row ``zcd_current_mismatch`` covers the
+       eight startup samples.
+   * - DR35
+     - medium
+     - The strobe now ends on the old ramp, so its width is the old start-to-end time less the
+       new start. If it were shorter than the latch's decision, a pulse would vote with the
+       previous reading.
+     - None needed. The ``latch_flip`` post now fails on any opening that is not followed by
+       exactly one strobe, and prints the narrowest strobe.
+     - The strobe is 7.9 ns wide at ff_hot and VLOGIC 1.32 V and up to 36.4 ns at ss_cold and
+       1.08 V, one strobe an opening in every case (run N, read again by the current post),
+       against 3.3 to 3.6 ns for the latch to decide at ff_hot.
+   * - DR36
+     - low
+     - The flip point was measured with the passives at each corner's own extreme. With the
+       rppd and MIM at the other extreme the RC moves by about +-0.35 ns, about 4 uA at
+       -16.8 uA.
+     - Run the bench at the crossings with the passives reversed.
+     - ``latch_flip`` is in ``benches/crossings.toml``. Not run at those corners yet, and on
+       the pending list (``crossing_latch_flip``).
+   * - DR37
+     - low
+     - At the start of a pulse, could ``se`` fall before ``sdb`` rises and glitch the strobe?
+     - No change. ``zcd_en`` is made from ``vn``, so the reset of ``se`` always follows ``vn``
+       by three stages, while ``sdb`` follows it by one.
+     - The one-strobe check of DR35.
+   * - DR38
+     - low
+     - The detector draws 10.48 uA while on at ff_hot and code 31, against its 10 uA figure
+       (+0.7 pJ a pulse at 3.3 V).
+     - Restate the figure, or lower the NR and NM bias.
+     - On the pending list (``zcd_supply``). Row ``efficiency`` at ff_hot covers the figure.
+
+The reader also estimated the CPU cost of 132 trim-array devices. Each weight is one device
+with its fingers (``ng``), not separate instances, so that finding was dropped.
+
 Review runs
 -----------
 

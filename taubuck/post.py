@@ -87,15 +87,20 @@ def startup(waves, precharge=STARTUP_PRECHARGE):
         raise measure.MeasureError("no pulse after calibration")
     emit("izcd_ua", 1e6 * measure.current_at(time, waves["il"], after))
     vref = np.mean(waves["vref"])
-    settled = time > t_done
-    reached = measure.crossings(time[settled], waves["out"][settled], vref, "rise")
-    if reached.size == 0:
-        raise measure.MeasureError(f"OUT does not reach VREF after calibration; the run ends at {1e6 * time[-1]:.1f} us")
+    # calibration can end with OUT already above VREF, which counts as reached
+    if measure.interpolate(time, waves["out"], t_done) >= vref:
+        reached = t_done
+    else:
+        settled = time > t_done
+        rises = measure.crossings(time[settled], waves["out"][settled], vref, "rise")
+        if rises.size == 0:
+            raise measure.MeasureError(f"OUT does not reach VREF after calibration; the run ends at {1e6 * time[-1]:.1f} us")
+        reached = rises[0]
     burst_starts = measure.bursts(starts, BURST_GAP)
-    led = burst_starts[burst_starts > reached[0]]
+    led = burst_starts[burst_starts > reached]
     if led.size == 0:
         raise measure.MeasureError("no comparator-led burst after OUT has reached VREF")
-    emit("valley_error_mv", 1e3 * (measure.valleys(time, waves["out"], led, reached[0], not_before=reached[0]) - vref))
+    emit("valley_error_mv", 1e3 * (measure.valleys(time, waves["out"], led, reached, not_before=reached) - vref))
 
 
 def load_off(waves):

@@ -136,6 +136,23 @@ def test_startup_valley_waits_for_vref(tmp_path, capsys):
     assert valleys == pytest.approx([-4.0] * 5, abs=0.3)
 
 
+def test_startup_with_out_above_vref_at_calibration_end(tmp_path, capsys):
+    # calibration ends at 15 us with OUT 10 mV above VREF; OUT falls to the first burst at
+    # 20 us, 4 mV under VREF, and the record ends 3 us later, as the deck stops it
+    path = converter(tmp_path / "w.txt", precharge=0.5)
+    data = np.loadtxt(path, skiprows=1)
+    names = path.read_text().splitlines()[0].split()
+    time = data[:, 0]
+    falling = 0.61 - 0.014 * (time - 10e-6) / 10e-6
+    rising = 0.596 + 0.03 * np.clip((time - 20e-6) / 3e-6, 0, 1)
+    out = np.where(time < 1e-6, 0.5, np.where(time < 10e-6, 0.61, np.where(time < 20e-6, falling, rising)))
+    data[:, names.index("out")] = out
+    keep = time < 23e-6
+    np.savetxt(path, data[keep], header=" ".join(names), comments="", fmt="%.9e")
+    assert post.main(["post", "startup", str(path)]) == 0
+    assert figures(capsys)["valley_error_mv"] == pytest.approx([-4.0], abs=0.3)
+
+
 def test_startup_without_return_to_vref_fails(tmp_path, capsys):
     path = converter(tmp_path / "w.txt")
     data = np.loadtxt(path, skiprows=1)

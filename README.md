@@ -38,6 +38,17 @@ In DC sweeps of the block at tt, ss_cold and ff_hot it releases at 0.50 to 0.84 
 with up to 70 mV of hysteresis, and draws 0.06 to 0.18 uA from VLOGIC. On a 20 us ramp its
 capacitor delays the release to 0.71 to 1.02 V (block runs at the same corners).
 
+The polarity latch must sample LX at a set time after SW2 opens. Sooner, the kick of SW2's
+falling gate holds LX below ground, and later the LX ring lifts it toward twice OUT, so either
+way the latch misreads the residual current. The power stage therefore gives a `sample` flag
+that follows SW2's gate through an RC of the kit's rppd and MIM on VIN, read near VIN/2, and
+the sequencer passes it to the latch as the strobe once phase B has ended. On the `latch_flip`
+bench the strobe comes 3.0 to 5.3 ns after SW2's gate passes VIN/2, and the latch's reading
+flips between -16.8 and +16.2 uA over tt, ss_cold and ff_hot with both ends of VIN and VLOGIC.
+The search ends on the last code read early, so SW2 then opens between the flip point and one
+trim step above it. The trim's weights (3, 6, 11, 21 and 41 units) are a little under binary,
+so that mismatch makes adjacent codes overlap rather than leave gaps.
+
 ## Ports
 
 | Port | Direction | Level | Function |
