@@ -482,9 +482,14 @@ and the span with a 3 sigma offset were found sound.
      - The flip point was measured with the passives at each corner's own extreme. With the
        rppd and MIM at the other extreme the RC moves by about +-0.35 ns, about 4 uA at
        -16.8 uA.
-     - Run the bench at the crossings with the passives reversed.
-     - ``latch_flip`` is in ``benches/crossings.toml``. Not run at those corners yet, and on
-       the pending list (``crossing_latch_flip``).
+     - Run the bench at the crossings. The sign-off corners already pair the fast devices with
+       the fast passives and the slow ones with the slow, so a reversed pair moves the flip
+       toward the middle.
+     - ``latch_flip`` at the crossings (``benches/crossings.toml``, one run each at the corner's
+       VIN and VLOGIC): -0.2 uA at ff_passives_wcs, -3.7 uA at ss_passives_bcs, -7.5 uA at
+       ss_cold_3v3, +2.0 uA at ff_hot_2v0 and +5.2 uA at ss_hot. At ff_cold the run stopped with
+       timestep too small at 0.41 us, while the rails ramp, and gave no figure
+       (``crossing_latch_flip`` on the pending list).
    * - DR37
      - low
      - At the start of a pulse, could ``se`` fall before ``sdb`` rises and glitch the strobe?
@@ -510,3 +515,25 @@ The rows of ``make reviews`` are the project's own, kept outside CI because each
 review decks added, before the power-on reset and the SW2 shifter capacitor, and 39,098 to
 152,236 time points. Run R2 (``restart``) used the circuit with both, and the startup deck
 starting with ``uic``, and 100,613 points.
+
+Run L is ``signoff sim benches/reviews.toml light_load_calibration --corner ss_cold,ff_hot --at
+vdd=2.0,3.3`` on commit 6c03695, the slow and fast corners that DR14 was expected to stall at.
+None of the seven that completed stalled. The two runs at ss_cold and 3.3 V were read again by
+the startup post of this tree, which counts OUT above VREF at the end of calibration as
+reached, since the post then in use stopped on them.
+
+=================  =======  ============  ==========  =========  ==============
+Corner             VIN (V)  Load (uA)     Done (us)   Code       Valley (mV)
+=================  =======  ============  ==========  =========  ==============
+ss_cold            2.0      40            36.8        16         -1.6
+ss_cold            2.0      92            38.8        16         -3.1
+ss_cold            3.3      40            37.8        16         -1.7
+ss_cold            3.3      92            38.8        16         -3.0
+ff_hot             2.0      40            28.8        19         -0.8
+ff_hot             2.0      92            28.8        19         -1.6
+ff_hot             3.3      40            28.8        19         -0.9
+ff_hot             3.3      92            no figure   no figure  no figure
+=================  =======  ============  ==========  =========  ==============
+
+The ff_hot run at 3.3 V and 92 uA stopped with timestep too small at 42.8 us, after
+calibration, and stays on the pending list with the others' figures.
