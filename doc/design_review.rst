@@ -425,9 +425,10 @@ run P is ``signoff run signoff/taubuck.toml -j 7``, both on commit 6c03695. Run 
        starts from the unpowered state (``uic``). ``make idle`` runs the full-length record with
        every time-out tripled. A charge balance over one no-load burst is printed beside the
        average.
-     - Row ``idle_current`` met at 0.610 uA in a 467 us record of 290,650 points and 19.7 CPU
-       minutes, with 0.610 uA by charge balance. The full-length ``make idle`` gave 0.609 uA
-       over 1.47 ms and 783,861 points (both on commit 22f1807).
+     - Row ``idle_current`` met at 0.615 uA in a 465 us record of 291,584 points and 20.0 CPU
+       minutes (run P). On commit 22f1807 the same bench gave 0.610 uA, and 0.610 uA by charge
+       balance, and the full-length ``make idle`` gave 0.609 uA over 1.47 ms and 783,861
+       points.
    * - DR33
      - medium
      - Over 30 mismatch samples of the detector bench the 15-to-16 carry spanned -0.44 to
