@@ -153,6 +153,12 @@ ss_passives_bcs    -13.4         -2.9          6.1           0.63        24.5 to
 With mismatch the span must also hold the detector's offset. Over 30 samples at tt the code 16
 threshold has a sigma of 1.95 mV and code 31 a lowest value of +1.9 mV.
 
+The table above is from the binary trim. With the sub-binary trim of DR33 (commit e74b864) the
+same deck gives -12.7, -2.9 and +6.4 mV at codes 0, 16 and 31 at tt, -13.6, -3.9 and +5.5 mV at
+ss_cold and -13.2, -2.4 and +7.6 mV at ff_hot, with delays of 20.2 to 29.3 ns. Code 0 is
+-11.7 mV at its worst crossing (ff_cold). Over 30 samples at tt the code 16 sigma is 2.15 mV,
+and the widest step between adjacent codes is 1.24 mV, from code 1 to 2 (``zcd_carry`` bench).
+
 Polarity latch
 ~~~~~~~~~~~~~~
 
