@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from taubuck import post
+from test_post import figures
 
 RAIL = 1.2
 VIN = 3.0
@@ -36,14 +37,6 @@ def flip_run(path, currents, flip, strobe_delay=4e-9, strobes=True, reads=None, 
     np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names),
                comments="", fmt="%.9e")
     return path
-
-
-def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, _, value = line.partition(" = ")
-        found.setdefault(name, []).append(float(value))
-    return found
 
 
 BISECTION = [-300e-6, 310e-6, -3e-6, 150e-6, 72e-6, 36e-6, 18e-6, 9e-6, 14e-6, 16e-6, 15e-6]
