@@ -89,7 +89,7 @@ XF g2 sw2_off vlogic gnd ps_inv wp=2u wn=1u
 * gate and the LX ring cancel. The delay is an rppd and MIM RC on VIN read near VIN/2, so it
 * follows neither VLOGIC nor the bias. g2_b leads g2 by one driver stage.
 XRS g2_b so gnd rppd w=0.5u l=156u                      $ 80 kohm, long so that XCS stays small
-XCS so gnd cap_cmim w=4.6u l=4.6u                       $ 32 fF, 2.2 ns to VIN/2 at tt with XRS
+XCS so gnd cap_cmim w=4.6u l=4.6u                       $ 32 fF, strobe 3.0 to 5.3 ns after SW2 opens
 XIS so so_b vin gnd ps_inv wp=1u wn=0.5u                $ trips near VIN/2, small crowbar on the slow edge
 XLS so_b sample vlogic gnd ps_inv wp=4u wn=1u           $ fast rise at 1.08 V
 C7 sample gnd 3f

@@ -114,6 +114,7 @@ XSDP2 sdb vn vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
 XSDN1 sdb sample dn gnd sg13_hv_nmos w=2u l=0.45u ng=1
 XSDN2 dn vn gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1     $ settled at the end of phase B
 XCSN dn gnd cap_cmim w=2u l=2u
+
 * The end ramp rises once zcd_en falls at the end of a pulse. It is an inverter with a short
 * pull-up into a MIM capacitor. A long pull-up would draw part of its channel charge from the
 * ramp as it turns on and pull the ramp below ground.
