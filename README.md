@@ -101,7 +101,9 @@ other block as its schematic. Rows not met stand in `signoff/pending`.
 | Efficiency at typical (stretch) | at least 70% | 72.4% | run P |
 | Polarity latch, strobe to decided `late` for a 0.3 V swing (row decision of `signoff/polarity_latch.toml`) | at most 10 ns | 4.64 ns at tt, 8.24 ns at ss_cold, 3.27 ns at ff_hot | extracted layout, `signoff run signoff/polarity_latch.toml` |
 
-Run Q2 is `make idle` on commit 22f1807, whose idle deck is this tree's. In run P, which
+Run S, the `.ci/run` of commit de2e9eb on a clean clone with an empty HOME, gave the same value
+for every row, and ended SIGNOFF PASS for polarity_latch and SIGNOFF OPEN for taubuck. Run Q2 is
+`make idle` on commit 22f1807, whose idle deck is this tree's. In run P, which
 shared the machine with two review runs, the sign-off of the macro took 56 minutes of wall time
 and 332 CPU minutes over 76 runs, none over 20.0. It ended SIGNOFF FAIL only because the pending
 list of that commit still held the three rows that the run met (`idle_current`, `valley` and
@@ -156,6 +158,7 @@ time points, and how many fall inside each pulse and in each quiet microsecond.
 | P, idle at tt, load off after the first comparator-led burst | 465.2 us | 291,584 | 52 | 1,063 | 507 | 20.0 |
 | P, en_drop, 9 runs, and por, 3 runs | | 13,469 to 18,443 | | | | 0.9 to 1.5 |
 | P, the whole `signoff run signoff/taubuck.toml -j 7` | | | | | | 332 CPU minutes over 76 runs, 56 minutes of wall time on 7 cores shared with two review runs |
+| S, the whole `.ci/run` of de2e9eb on a clean clone | | | | | | exit 0; 335 CPU minutes over 76 runs, none over 22.9 (the idle run), and 53.9 minutes of wall time on 8 cores (03:25:52 to 04:19:44) |
 | Q, idle at tt in CI form (22f1807) | 466.9 us | 290,650 | | | | 19.7 |
 | Q2, `make idle`, full-length record (22f1807) | 1,470.6 us | 783,861 | | | | 47.5 |
 | `make` on a clean clone of 70182e7: seven tt regulation runs | 60.3 to 100.4 us | 65,052 to 81,165 | 22 to 36 | 999 to 1,126 | 534 to 572 | 5.6 to 6.7; exit 0 after 405 s of wall time, beside one other run |
@@ -232,7 +235,7 @@ prints.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top level `taubuck.spice` |
 | `rtl/` | `cal_ctrl.sv`, the calibration logic |
-| `benches/` | whole-circuit decks, the bias start-up deck, the board around the macro, block decks in `blocks/`, the crossing corners (`crossings.toml`) and the review runs (`reviews.toml`) |
+| `benches/` | whole-circuit decks, the bias start-up deck, the board around the macro, block decks in `blocks/`, the crossing corners (`crossings.toml`), the review runs (`reviews.toml`) and the full-length idle run (`idle_full.toml`) |
 | `taubuck/` | measurement code called by the benches (`python3 -m taubuck.post BENCH`, `python3 -m taubuck.rails`) and the cost report (`python3 -m taubuck.cost`) |
 | `tests/` | unit tests of the measurement code, and the planted faults in `faults/` |
 | `layout/` | the klayout.db script that draws the polarity latch, and the script that pictures a GDS |
