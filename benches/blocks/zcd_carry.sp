@@ -1,10 +1,6 @@
 zcd trim carry testbench
 .param code=0
-.param b4='floor(code/16)'
-.param b3='floor(code/8)-2*floor(code/16)'
-.param b2='floor(code/4)-2*floor(code/8)'
-.param b1='floor(code/2)-2*floor(code/4)'
-.param b0='code-2*floor(code/2)'
+.include benches/blocks/trim_code.spice
 
 * SUPPLIES AND BIAS
 Vin vin 0 {vdd}
