@@ -405,7 +405,8 @@ run P is ``signoff run signoff/taubuck.toml -j 7``, both on commit 6c03695. Run 
        kept. Two first cuts with the RC on VLOGIC missed (design failures).
      - Row ``latch_flip`` on the new block bench, met at -16.8 to +16.2 uA over the three
        corners, both VIN ends and both VLOGIC ends, with the strobe 3.0 to 5.3 ns after the
-       opening (run N). Row ``zcd_current`` met at +12.7 to +57.2 uA (run P), and
+       opening (run N), and at -17.1 to +16.5 uA in the CI run of commit b1a4a8b, whose post
+       also reads the last pulse of the bisection. Row ``zcd_current`` met at +12.7 to +57.2 uA (run P), and
        ``zcd_current_mismatch`` and ``trim_code`` (run P, figures in the README).
    * - DR31
      - high

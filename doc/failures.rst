@@ -238,7 +238,7 @@ Latch sampling late, calibration landing past +150 uA (DR30)
    of the NOR barely turns on. The RC is now on VIN, from the SW2 driver's input ``g2_b``
    through 80 kohm of rppd into 32 fF, read by a VIN inverter near VIN/2 and shifted to VLOGIC
    by one inverter. The strobe comes 3.0 to 5.3 ns after the opening and the flip point lies
-   between -16.8 and +16.2 uA over the same twelve cases. With 96 fF at 40 kohm the 6.5 kohm
+   between -16.8 and +16.2 uA over the same twelve cases (run N of Design review). With 96 fF at 40 kohm the 6.5 kohm
    run at ff_hot and 3.3 V lost 1.2 points of efficiency, so the capacitor was made small and
    the resistor long, and the VIN inverter minimum.
 

@@ -44,7 +44,7 @@ way the latch misreads the residual current. The power stage therefore gives a `
 that follows SW2's gate through an RC of the kit's rppd and MIM on VIN, read near VIN/2, and
 the sequencer passes it to the latch as the strobe once phase B has ended. On the `latch_flip`
 bench the strobe comes 3.0 to 5.3 ns after SW2's gate passes VIN/2, and the latch's reading
-flips between -16.8 and +16.2 uA over tt, ss_cold and ff_hot with both ends of VIN and VLOGIC.
+flips between -17.1 and +16.5 uA over tt, ss_cold and ff_hot with both ends of VIN and VLOGIC.
 The search ends on the last code read early, so SW2 then opens between the flip point and one
 trim step above it. The trim's weights (3, 6, 11, 21 and 41 units) are a little under binary,
 so that mismatch makes adjacent codes overlap rather than leave gaps.
@@ -71,43 +71,40 @@ ngspice. The polarity latch is drawn (`doc/layout.rst`) and simulates as its ext
 the other blocks carry estimated wire loads. The limits are the specification's. The corners
 are those of `signoff/corners.toml`.
 
-The figures below come from run P, `signoff run signoff/taubuck.toml -j 7` on the tree of
-commit 6c03695, except where the run column names another. Every whole-circuit run completed
+The figures below come from run S2, the `.ci/run` of commit b1a4a8b on a clean clone with an
+empty HOME, except where the run column names another. Every whole-circuit run completed
 at every corner. Whole-circuit figures use the drawn polarity latch as extracted and every
 other block as its schematic. Rows not met stand in `signoff/pending`.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Output valley before each burst, 6.5 kohm, typical corner (row regulates_tt) | VREF +-20 mV | -2.2 mV at tt, 3.0 V | run P |
-| Output valley before each burst, 6.5 kohm, VIN 2.0 and 3.3 V | VREF +-20 mV | -1.8 to -2.3 mV at tt; -3.0 to -3.1 mV at ss_cold; -1.4 to -1.6 mV at ff_hot | run P |
-| Output valley at 40 and 150 uA, VIN 2.0 and 3.3 V | VREF +-20 mV | -1.2 to -3.3 mV at tt; -1.5 to -4.3 mV at ss_cold; -0.6 to -2.3 mV at ff_hot | run P |
-| Ripple, 6.5 kohm | at most 45 mV | 5.7 to 6.5 mV at tt; 8.6 to 10.3 mV at ss_cold; 5.1 to 5.4 mV at ff_hot | run P |
-| Inductor current at SW2 turn-off after calibration, 6.5 kohm | -90 to +150 uA | +38.8 to +45.9 uA at tt; +35.3 to +57.2 uA at ss_cold; +12.7 to +31.1 uA at ff_hot | run P |
-| The same with mismatch, 8 samples at tt, 150 uA | -90 to +150 uA | -12.4 to +85.8 uA | run P |
-| Current at which the latch's reading flips, VIN and VLOGIC ends (project row latch_flip) | +-20 uA | -9.5 to +7.4 uA at tt; -7.5 to +16.2 uA at ss_cold; -16.8 to +2.0 uA at ff_hot | run P |
-| Efficiency into 6.5 kohm, VIN and VLOGIC power | at least 60% | 68.8% (3.3 V) to 83.5% (2.0 V) at tt; 75.4% to 86.8% at ss_cold; 62.2% to 79.3% at ff_hot | run P |
-| SW1 and SW2 on together | none | 0 ns at tt | run P |
-| Enable to `cal_done`, 0.5 V precharge, 150 uA | at most 50 us | 35.8 us at tt; 40.8 us at ss_cold; 27.8 and 28.8 us at ff_hot | run P |
-| Final calibration code | 1 to 30 | 18 at tt; 16 at ss_cold; 19 at ff_hot; 12 to 25 over the mismatch samples | run P |
-| Valley of the bursts once OUT is back at VREF, with mismatch | VREF +-20 mV | -10.8 to +1.2 mV over 8 samples | run P |
-| Idle VIN current, no load, tt, 3.0 V | at most 2.5 uA | 0.615 uA over one whole no-load period | run P |
+| Output valley before each burst, 6.5 kohm, typical corner (row regulates_tt) | VREF +-20 mV | -2.2 mV at tt, 3.0 V | run S2 |
+| Output valley before each burst, 6.5 kohm, VIN 2.0 and 3.3 V | VREF +-20 mV | -1.8 to -2.3 mV at tt; -3.0 to -3.1 mV at ss_cold; -1.4 to -1.6 mV at ff_hot | run S2 |
+| Output valley at 40 and 150 uA, VIN 2.0 and 3.3 V | VREF +-20 mV | -1.2 to -3.3 mV at tt; -1.5 to -4.3 mV at ss_cold; -0.6 to -2.3 mV at ff_hot | run S2 |
+| Ripple, 6.5 kohm | at most 45 mV | 5.7 to 6.5 mV at tt; 8.6 to 10.3 mV at ss_cold; 5.1 to 5.4 mV at ff_hot | run S2 |
+| Inductor current at SW2 turn-off after calibration, 6.5 kohm | -90 to +150 uA | +38.8 to +45.9 uA at tt; +35.3 to +57.2 uA at ss_cold; +12.7 to +31.1 uA at ff_hot | run S2 |
+| The same with mismatch, 8 samples at tt, 150 uA | -90 to +150 uA | -12.4 to +85.8 uA | run S2 |
+| Current at which the latch's reading flips, VIN and VLOGIC ends (project row latch_flip) | +-20 uA | -9.8 to +7.2 uA at tt; -4.8 to +16.5 uA at ss_cold; -17.1 to +1.7 uA at ff_hot | run S2 |
+| Efficiency into 6.5 kohm, VIN and VLOGIC power | at least 60% | 68.8% (3.3 V) to 83.5% (2.0 V) at tt; 75.4% to 86.8% at ss_cold; 62.2% to 79.3% at ff_hot | run S2 |
+| SW1 and SW2 on together | none | 0 ns at tt | run S2 |
+| Enable to `cal_done`, 0.5 V precharge, 150 uA | at most 50 us | 35.8 us at tt; 40.8 us at ss_cold; 27.8 and 28.8 us at ff_hot | run S2 |
+| Final calibration code | 1 to 30 | 18 at tt; 16 at ss_cold; 19 at ff_hot; 12 to 25 over the mismatch samples | run S2 |
+| Valley of the bursts once OUT is back at VREF, with mismatch | VREF +-20 mV | -10.8 to +1.2 mV over 8 samples | run S2 |
+| Idle VIN current, no load, tt, 3.0 V | at most 2.5 uA | 0.615 uA over one whole no-load period | run S2 |
 | The same over the full-length record (`make idle`) | at most 2.5 uA | 0.609 uA | run Q2 |
-| Both switches off after EN falls in phase A, phase B or calibration | within 20 ns | 0 to 5.1 ns at every corner | run P |
-| OUT after EN falls | below 0.65 V | at most 0.549 V | run P |
-| VLOGIC at which the power-on reset releases, 20 us ramp, EN tied to VLOGIC | 0.55 to 1.05 V (project row) | 0.90 V at tt, 1.02 V at ss_cold, 0.71 V at ff_hot; no switch on before release, calibration from reset | run P |
-| Bias reference current after a VIN ramp (1 us and 1 ms) | at least 25 nA | 34.6 nA (ss_cold) to 97.0 nA (ff_hot) | run P |
-| Inductor peak of the pulses of a three-pulse burst, on-time generator | 2 mA +-20% | 1.66 to 1.94 mA at tt; 2.06 and 2.43 mA at ss_cold (over at 3.3 V); 1.59 to 1.78 mA at ff_hot (under at 2.0 V) | run P |
-| Lowest and highest internal node of the power stage and the sequencer over a pulse | within 150 mV of its rails | -105 to +98 mV at every corner and VIN end | run P |
-| Efficiency at typical (stretch) | at least 70% | 72.4% | run P |
+| Both switches off after EN falls in phase A, phase B or calibration | within 20 ns | 0 to 5.1 ns at every corner | run S2 |
+| OUT after EN falls | below 0.65 V | at most 0.549 V | run S2 |
+| VLOGIC at which the power-on reset releases, 20 us ramp, EN tied to VLOGIC | 0.55 to 1.05 V (project row) | 0.90 V at tt, 1.02 V at ss_cold, 0.71 V at ff_hot; no switch on before release, calibration from reset | run S2 |
+| Bias reference current after a VIN ramp (1 us and 1 ms) | at least 25 nA | 34.6 nA (ss_cold) to 97.0 nA (ff_hot) | run S2 |
+| Inductor peak of the pulses of a three-pulse burst, on-time generator | 2 mA +-20% | 1.66 to 1.94 mA at tt; 2.06 and 2.43 mA at ss_cold (over at 3.3 V); 1.59 to 1.78 mA at ff_hot (under at 2.0 V) | run S2 |
+| Lowest and highest internal node of the power stage and the sequencer over a pulse | within 150 mV of its rails | -105 to +98 mV at every corner and VIN end | run S2 |
+| Efficiency at typical (stretch) | at least 70% | 72.4% | run S2 |
 | Polarity latch, strobe to decided `late` for a 0.3 V swing (row decision of `signoff/polarity_latch.toml`) | at most 10 ns | 4.64 ns at tt, 8.24 ns at ss_cold, 3.27 ns at ff_hot | extracted layout, `signoff run signoff/polarity_latch.toml` |
 
-Run S, the `.ci/run` of commit de2e9eb on a clean clone with an empty HOME, gave the same value
-for every row, and ended SIGNOFF PASS for polarity_latch and SIGNOFF OPEN for taubuck. Run Q2 is
-`make idle` on commit 22f1807, whose idle deck is this tree's. In run P, which
-shared the machine with two review runs, the sign-off of the macro took 56 minutes of wall time
-and 332 CPU minutes over 76 runs, none over 20.0. It ended SIGNOFF FAIL only because the pending
-list of that commit still held the three rows that the run met (`idle_current`, `valley` and
-`zcd_current`), which have since left it.
+Run S2 ended SIGNOFF PASS for polarity_latch and SIGNOFF OPEN for taubuck, and gave the
+values of run P (`signoff run signoff/taubuck.toml -j 7` on commit 6c03695, the same circuits
+and decks) for every row but `latch_flip`, whose post now also reads the last pulse of the
+bisection. Run Q2 is `make idle` on commit 22f1807, whose idle deck is this tree's.
 
 The figures of every row at every corner, and the rows still open with their reasons, are in
 the sign-off report of the CI run (`build/signoff/taubuck/report.json` and
@@ -153,22 +150,25 @@ time points, and how many fall inside each pulse and in each quiet microsecond.
 | M2, startup at ff_hot, 2.0 V, SW1 halved | 62.4 us | 90,591 | 59 | 936 | 604 | 8.9 |
 | M2, ontime and pulse_rails, three corners and both VIN ends | | 4,145 to 8,321 | | | | 0.2 to 0.5 |
 | N, latch_flip, three corners, both VIN and both VLOGIC ends (6c03695) | 12 us of pulses | 21,588 to 23,551 | 12 | | | 1.3 to 1.7 |
-| P, regulation at every corner, 6.5 kohm, 40 and 150 uA (6c03695) | 60.2 to 155.9 us | 60,465 to 109,705 | 18 to 36 | 999 to 1,144 | 531 to 572 | 6.9 to 10.7 |
-| P, startup at every corner and 8 mismatch samples | 58.9 to 68.9 us | 70,653 to 93,647 | 31 to 58 | 945 to 1,134 | 589 to 605 | 6.1 to 10.1 |
-| P, idle at tt, load off after the first comparator-led burst | 465.2 us | 291,584 | 52 | 1,063 | 507 | 20.0 |
-| P, en_drop, 9 runs, and por, 3 runs | | 13,469 to 18,443 | | | | 0.9 to 1.5 |
-| P, the whole `signoff run signoff/taubuck.toml -j 7` | | | | | | 332 CPU minutes over 76 runs, 56 minutes of wall time on 7 cores shared with two review runs |
-| S, the whole `.ci/run` of de2e9eb on a clean clone | | | | | | exit 0; 335 CPU minutes over 76 runs, none over 22.9 (the idle run), and 53.9 minutes of wall time on 8 cores (03:25:52 to 04:19:44) |
+| S2, regulation at every corner, 6.5 kohm, 40 and 150 uA (b1a4a8b) | 57.7 to 155.9 us | 60,465 to 109,705 | 18 to 36 | 987 to 1,144 | 531 to 580 | 5.8 to 9.8 |
+| S2, startup at every corner and 8 mismatch samples | 58.9 to 68.9 us | 70,653 to 93,647 | 31 to 58 | 945 to 1,134 | 589 to 605 | 6.5 to 9.9 |
+| S2, idle at tt, load off after the first comparator-led burst | 465.2 us | 291,584 | 52 | 1,063 | 507 | 20.1 |
+| S2, latch_flip, 12 runs | 12 us of pulses | 21,588 to 23,551 | 12 | | | 1.3 to 1.5 |
+| S2, en_drop, 9 runs, and por, 3 runs | | 13,469 to 18,443 | | | | 0.9 to 1.4 |
+| S2, ontime and pulse_rails, 12 runs | | 4,228 to 8,453 | | | | 0.2 to 0.6 |
+| S2, the whole `.ci/run` of b1a4a8b on a clean clone | | | | | | exit 0; 306 CPU minutes over 76 runs, none over 20.1 (the idle run), and 48.9 minutes of wall time on 8 cores (04:21:51 to 05:10:45) |
+| P, the whole `signoff run signoff/taubuck.toml -j 7` (6c03695) | | | | | | 332 CPU minutes over 76 runs, 56 minutes of wall time on 7 cores shared with two review runs |
 | Q, idle at tt in CI form (22f1807) | 466.9 us | 290,650 | | | | 19.7 |
 | Q2, `make idle`, full-length record (22f1807) | 1,470.6 us | 783,861 | | | | 47.5 |
 | `make` on a clean clone of 70182e7: seven tt regulation runs | 60.3 to 100.4 us | 65,052 to 81,165 | 22 to 36 | 999 to 1,126 | 534 to 572 | 5.6 to 6.7; exit 0 after 405 s of wall time, beside one other run |
 
-Runs N and P are on commit 6c03695: N is `signoff sim signoff/taubuck.toml latch_flip` at the
-three corners, with five to six simulations on the 8 cores, and P the sign-off of the macro,
-whose seven runs at a time shared the machine with two review runs. Runs Q and Q2 are `signoff
+Run S2 is the `.ci/run` of this tree on a clean clone, alone on the 8 cores. Runs N and P are
+on commit 6c03695: N is `signoff sim signoff/taubuck.toml latch_flip` at the three corners,
+with five to six simulations on the 8 cores, and P the sign-off of the macro, whose seven runs
+at a time shared the machine with two review runs. Runs Q and Q2 are `signoff
 sim` runs of the idle bench on commit 22f1807 on a shared machine, Q as sign-off runs it and Q2
-through `make idle`. In run P a light-load regulation run takes 8.0 to 10.7 CPU minutes, so the
-twelve runs at 40 and 150 uA add about 100 CPU minutes to CI, and the idle run, the longest
+through `make idle`. In run S2 a light-load regulation run takes 6.2 to 9.8 CPU minutes, so the
+twelve runs at 40 and 150 uA add about 90 CPU minutes to CI, and the idle run, the longest
 single run, about 20.
 
 Runs H are `signoff sim` runs of single benches with the power-on reset and the SW2 shifter
