@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
-LAYOUTS := build/gds/polarity_latch.gds
+LAYOUTS := build/gds/polarity_latch.gds build/gds/zcd.gds
 
 .PHONY: all build layout pictures unit test regulation idle reviews crossings clean
 
@@ -17,7 +17,7 @@ build/cal_ctrl.vvp: $(RTL)
 # drawn blocks, from the kit's PCells
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/rows.py
 	$(KLAYOUT_PYTHON) $< $@
 
 # committed pictures of the drawn blocks

@@ -14,9 +14,15 @@ XSR nrs zcd_en gnd gnd sg13_hv_nmos w=6u l=0.45u ng=1 $ fast discharge of nref
 XNM pbias nref nms gnd sg13_hv_nmos w=7.5u l=3u ng=25 $ as NR, 500 nA
 XSM nms zcd_en gnd gnd sg13_hv_nmos w=6u l=0.45u ng=1 $ as XSR
 XPD pbias pbias vin vin sg13_hv_pmos w=0.6u l=1u ng=1 $ 500 nA, L of P1 and P2
-C1 ibias gnd 3f
-C2 nref gnd 5f
-C3 pbias gnd 5f
+
+* LATE ENABLE
+* S2 and the trim's switch close some 40 ns after the rest, once NR has pulled nref down from
+* VIN. Until then NM holds pbias near ground, and P2 would draw tens of uA into M2 and the
+* trim sinks; with the switches open it only charges vc and vb. Both still open at once.
+XIA enb zcd_en gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+XIB enb zcd_en vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1 $ minimum
+XDN late enb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ fast release
+XDP late enb vlogic vlogic sg13_hv_pmos w=0.3u l=2u ng=1 $ starved, 40 ns at ff_hot
 
 * COMMON-GATE INPUT PAIR
 XP1 out1 pbias vin vin sg13_hv_pmos w=4.4u l=1u ng=4 $ 7.3x of PD, 3.7 uA, long for matching
@@ -30,12 +36,7 @@ XMX vc vc vb gnd sg13_hv_nmos w=6u l=0.6u ng=2 $ clamp gate, one Vgs above vb
 * then gives a false zc pulse as vb recovers.
 XMC vin vc out1 gnd sg13_hv_nmos w=0.3u l=1u ng=1 $ 1/33 of MX W/L, weak clamp
 XS1 s1 zcd_en lx gnd sg13_hv_nmos w=8u l=0.45u ng=2 $ low drop, matched to S2
-XS2 s2 zcd_en gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 $ replica of S1
-C5 out1 gnd 2f
-C6 vb gnd 3f
-C14 vc gnd 2f
-C7 s1 gnd 2f
-C8 lx gnd 10f
+XS2 s2 late gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 $ replica of S1, closed late
 
 * THRESHOLD TRIM
 * A cleared bit steals its current from the reference side, which lowers the threshold, so the
@@ -67,8 +68,7 @@ XB2 t2 tb2 tcom gnd sg13_hv_nmos w=1.8u l=0.45u ng=1 $ 1/6 um per unit
 XB3 t3 tb3 tcom gnd sg13_hv_nmos w=3.5u l=0.45u ng=1 $ 1/6 um per unit
 XB4 t4 tb4 tcom gnd sg13_hv_nmos w=6.8u l=0.45u ng=1 $ 1/6 um per unit
 * The trim mirror gate rises to VIN while disabled, so the sinks also need the enable switch.
-XST tcom zcd_en gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 $ full trim current
-C13 tcom gnd 2f
+XST tcom late gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 $ full trim current, closed late
 
 * GAIN STAGE TO VLOGIC
 XM5 out2 out1 s5 gnd sg13_hv_nmos w=1u l=0.6u ng=1 $ denser than M2, trips above vb
@@ -76,7 +76,6 @@ XS5 s5 zcd_en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ enable switch
 * A resistor load keeps the gain of this stage near 12, so out2 tracks out1 with a few ns lag
 * instead of slewing from a current source.
 XR5 vlogic out2 gnd rhigh w=0.5u l=100u $ 300 kohm, 2 uA at the trip point
-C9 out2 gnd 2f
 
 * OUTPUT LOGIC
 XP6 n2 out2 vlogic vlogic sg13_hv_pmos w=2u l=0.45u ng=1 $ subthreshold at ss_cold, so 2x
@@ -87,8 +86,5 @@ XN7 n3 n2 n4 gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair
 XN8 n4 zcd_en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair
 XP9 zc n3 vlogic vlogic sg13_hv_pmos w=4u l=0.45u ng=1 $ drives sequencer input
 XN9 zc n3 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 $ drives sequencer input
-C10 n2 gnd 1f
-C11 n3 gnd 1f
-C12 zc gnd 3f
 
 .ends zcd
