@@ -8,7 +8,7 @@ LAYOUTS := build/gds/polarity_latch.gds build/gds/zcd.gds
 
 all: regulation
 
-build: build/cal_ctrl.vvp layout
+build: build/cal_ctrl.vvp layout build/extracted/zcd_merged.spice
 
 build/cal_ctrl.vvp: $(RTL)
 	mkdir -p build
@@ -19,6 +19,11 @@ layout: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.py layout/rows.py
 	$(KLAYOUT_PYTHON) $< $@
+
+# Magic's extraction of the detector, its trim units merged as the schematic's devices
+build/extracted/zcd_merged.spice: build/gds/zcd.gds spice/zcd.spice taubuck/merge.py
+	signoff extract signoff/zcd.toml zcd
+	$(PYTHON) -m taubuck.merge build/extracted/zcd.spice $@
 
 # committed pictures of the drawn blocks
 pictures: $(LAYOUTS)

@@ -11,8 +11,8 @@ from rows import (GAP, METAL1, METAL2, METAL2_PIN, METAL2_TEXT, METAL3, METAL3_P
 # Matched devices are drawn finger by finger as instances of their own.
 INPUT_SWITCHES = [  # S1 and S2 carry the pair's current, so they sit ABBA like it
     ("XS1.1", 4.0, 0.45, 1, ["lx", "s1"], "zcd_en"),
-    ("XS2.1", 4.0, 0.45, 1, ["s2", "gnd"], "late"),
-    ("XS2.2", 4.0, 0.45, 1, ["gnd", "s2"], "late"),
+    ("XS2.1", 4.0, 0.45, 1, ["s2", "gnd"], "en_delayed"),
+    ("XS2.2", 4.0, 0.45, 1, ["gnd", "s2"], "en_delayed"),
     ("XS1.2", 4.0, 0.45, 1, ["s1", "lx"], "zcd_en"),
 ]
 DUMMY_PAIR = ("XDM", 5.0, 1.0, 1, ["gnd", "gnd"], "gnd")
@@ -48,9 +48,9 @@ ANALOG_PMOS = BIAS_MIRROR + [("at", "loads")] + LOADS
 
 # The output stage sits above M5, where out2 arrives, with R5 beside it, so out2, n2 and n3 stay
 # short. The trim inverters and switches are at the left, near their trunks, bit by bit, and
-# the late enable after them.
+# the delayed enable after them.
 RESISTOR = "R5"
-LOGIC_NMOS = [("XST", 2.0, 0.45, 1, ["tcom", "gnd"], "late")]
+LOGIC_NMOS = [("XST", 2.0, 0.45, 1, ["tcom", "gnd"], "en_delayed")]
 LOGIC_PMOS = []
 for bit, width in enumerate([0.5, 1.0, 1.8, 3.5, 6.8]):
     LOGIC_NMOS += [("at", f"bit{bit}"), ("XB" + str(bit), width, 0.45, 1, ["tcom", "t" + str(bit)], "tb" + str(bit)),
@@ -60,7 +60,7 @@ for bit, width in enumerate([0.5, 1.0, 1.8, 3.5, 6.8]):
 LOGIC_NMOS += [
     ("at", "delay"),
     ("XIA", 0.5, 0.45, 1, ["gnd", "enb"], "zcd_en"),
-    ("XDN", 0.5, 0.45, 1, ["late", "gnd"], "enb"),
+    ("XDN", 0.5, 0.45, 1, ["en_delayed", "gnd"], "enb"),
     ("at", "output"),
     ("XN6", 1.0, 0.45, 1, ["gnd", "n2"], "out2"),
     ("XN7", 1.0, 0.45, 1, ["n3", "n4"], "n2"),
@@ -71,7 +71,7 @@ LOGIC_NMOS += [
 LOGIC_PMOS += [
     ("at", "delay"),
     ("XIB", 0.5, 0.45, 1, ["vlogic", "enb"], "zcd_en"),
-    ("XDP", 0.3, 2.0, 1, ["late", "vlogic"], "enb"),
+    ("XDP", 0.3, 2.0, 1, ["en_delayed", "vlogic"], "enb"),
     ("at", "output"),
     ("XP6", 2.0, 0.45, 1, ["vlogic", "n2"], "out2"),
     ("XP7", 0.5, 0.45, 1, ["n3", "vlogic"], "n2"),

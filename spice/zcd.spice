@@ -21,8 +21,8 @@ XPD pbias pbias vin vin sg13_hv_pmos w=0.6u l=1u ng=1 $ 500 nA, L of P1 and P2
 * trim sinks; with the switches open it only charges vc and vb. Both still open at once.
 XIA enb zcd_en gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
 XIB enb zcd_en vlogic vlogic sg13_hv_pmos w=0.5u l=0.45u ng=1 $ minimum
-XDN late enb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ fast release
-XDP late enb vlogic vlogic sg13_hv_pmos w=0.3u l=2u ng=1 $ starved, 40 ns at ff_hot
+XDN en_delayed enb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 $ fast release
+XDP en_delayed enb vlogic vlogic sg13_hv_pmos w=0.3u l=2u ng=1 $ starved, 41 ns at tt
 
 * COMMON-GATE INPUT PAIR
 XP1 out1 pbias vin vin sg13_hv_pmos w=4.4u l=1u ng=4 $ 7.3x of PD, 3.7 uA, long for matching
@@ -36,7 +36,7 @@ XMX vc vc vb gnd sg13_hv_nmos w=6u l=0.6u ng=2 $ clamp gate, one Vgs above vb
 * then gives a false zc pulse as vb recovers.
 XMC vin vc out1 gnd sg13_hv_nmos w=0.3u l=1u ng=1 $ 1/33 of MX W/L, weak clamp
 XS1 s1 zcd_en lx gnd sg13_hv_nmos w=8u l=0.45u ng=2 $ low drop, matched to S2
-XS2 s2 late gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 $ replica of S1, closed late
+XS2 s2 en_delayed gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 $ replica of S1, closed late
 
 * THRESHOLD TRIM
 * A cleared bit steals its current from the reference side, which lowers the threshold, so the
@@ -68,7 +68,7 @@ XB2 t2 tb2 tcom gnd sg13_hv_nmos w=1.8u l=0.45u ng=1 $ 1/6 um per unit
 XB3 t3 tb3 tcom gnd sg13_hv_nmos w=3.5u l=0.45u ng=1 $ 1/6 um per unit
 XB4 t4 tb4 tcom gnd sg13_hv_nmos w=6.8u l=0.45u ng=1 $ 1/6 um per unit
 * The trim mirror gate rises to VIN while disabled, so the sinks also need the enable switch.
-XST tcom late gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 $ full trim current, closed late
+XST tcom en_delayed gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 $ full trim current, closed late
 
 * GAIN STAGE TO VLOGIC
 XM5 out2 out1 s5 gnd sg13_hv_nmos w=1u l=0.6u ng=1 $ denser than M2, trips above vb
