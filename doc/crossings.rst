@@ -8,8 +8,9 @@ another is never shown the other pairing. We ran the short block benches once, o
 at six corners that break the pairing, and at the three sign-off corners beside them.
 
 Every run is on the hand-written schematics in ``spice/``, with the kit's corner models, a
-fixed seed and one ngspice thread. The polarity latch is the exception: it is drawn, and its
-runs use the netlist extracted from ``build/gds/polarity_latch.gds``.
+fixed seed and one ngspice thread. The polarity latch and the detector are the exception: they
+are drawn, and their runs use the netlists extracted from ``build/gds``. The detector tables
+below were made on its schematic, before it was drawn, and run V gives the drawn one.
 
 Corners
 -------
@@ -159,6 +160,13 @@ ss_cold and -13.2, -2.4 and +7.6 mV at ff_hot, with delays of 20.2 to 29.3 ns. C
 -11.7 mV at its worst crossing (ff_cold). Over 30 samples at tt the code 16 sigma is 2.15 mV,
 and the widest step between adjacent codes is 1.24 mV, from code 1 to 2 (``zcd_carry`` bench).
 
+The drawn detector with its late enable (run V, ``signoff sim benches/crossings.toml zcd`` at
+the six crossings on the extracted netlist, commit 00c5f9d)
+keeps the span. Code 0 lies between -12.1 mV (ff_cold) and -15.6 mV (ss_hot), code 31
+between +5.7 mV (ss_cold_3v3) and +7.4 mV (ff_hot_2v0), and the delay at code 16 is 29.1 to
+37.7 ns. The VIN current while on is 9.2 to 10.8 uA at code 16. The sign-off corners are in
+Drawn blocks (run U).
+
 Polarity latch
 ~~~~~~~~~~~~~~
 
@@ -277,8 +285,8 @@ What drifts
   at most 98 mV at the sign-off corners in run S2 and the 150 mV of the row.
 
 Note that the detector deck's DC sweep starts at -20 mV. A corner that moved code 0 below it
-would fail its measure and void the whole detector run. The lowest code 0 is -14.8 mV at
-ss_hot.
+would fail its measure and void the whole detector run. The lowest code 0 is -15.6 mV at
+ss_hot (run V).
 
 The other figures hold at every crossing. The lowest reference current is 37.3 nA at
 ss_cold_3v3, above the 34.6 nA of ss_cold. The latch is slowest at ss_cold, a sign-off

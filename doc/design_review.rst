@@ -508,6 +508,83 @@ and the span with a 3 sigma offset were found sound.
 The reader also estimated the CPU cost of 132 trim-array devices. Each weight is one device
 with its fingers (``ng``), not separate instances, so that finding was dropped.
 
+Review of the drawn core
+------------------------
+
+Drawing the detector put 676 fF of wiring on its nets, and S2 and the trim switch now close
+late (Drawn blocks, Zero-crossing detector). A reader who had only the specification, the plan
+and a note of these changes with their block figures worked cases through them by hand and
+reported the faults below. EN dropped in either phase, a timeout pulse, back-to-back pulses
+(the delayed enable falls in two inverter delays and every pulse starts it from ground), the longest
+calibration pulse (about 13 ns longer), the trim span at both ends of the loop delay and the
+cost of the late stage (0.07 pJ a pulse, no new stiff node) were found sound. Run U is
+``signoff run signoff/zcd.toml`` and runs X1 and X2 are ``signoff sim signoff/taubuck.toml
+regulation --at rload=6.5k --at iload=0`` and ``startup --samples 0`` at tt, ss_cold and ff_hot
+and both VIN ends (tt also at 3.0 V), X1 on the drawn core before the late enable and X2 on
+commit 660a4b7. Run X3 is the startup run at ff_hot on commit 00c5f9d, whose detector netlist
+has its trim units merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Status and cover
+   * - DR39
+     - medium
+     - At ss_cold the delayed enable reaches VLOGIC/2 71 ns after ``zcd_en`` and ``vb`` is still at
+       1.16 V at 90 ns, so with VIN at 3.3 V (phase A about 91 ns) S2 and the trim switch close
+       after SW2. LX is then only -15 to -25 mV (iL times Ron), and the jump of ``s2`` and
+       ``tcom`` as the switches close could give a false ``zc`` at the end of the blanking,
+       which would open SW2 near 2 mA.
+     - None in this change. While ``vb`` is high M1 conducts more than M2, so the detector
+       reads "current positive" and holds SW2 on. Ending the blanking on the delayed enable is
+       the mend if a run shows an early opening.
+     - No early opening in run X2: at ss_cold and 3.3 V every pulse after calibration opened
+       SW2 at +58.5 to +71.3 uA in regulation and +55.5 to +61.3 uA in the startup run, on
+       code 14.
+   * - DR40
+     - medium
+     - The late enable delays the start transient rather than removing it, and the block
+       bench's average (20 to 640 ns after enable) leaves out the first 20 ns and runs past the
+       end of a short ff_hot pulse. The detector takes 13 to 17 pJ a pulse at ff_hot and 3.3 V
+       against 13 pJ in the loss budget, and misses its 10 uA figure at tt and ff_hot.
+     - The reader proposed holding ``nref`` between pulses with a switch in PM's drain. An
+       NMOS switch there would need its gate about one HV threshold above ``nref`` (near
+       0.7 V), which VLOGIC at 1.08 V does not give, and a PMOS switch cannot be turned off
+       from VLOGIC with its source at VIN. This was reasoned, not simulated, and the late
+       enable stays.
+     - Row ``efficiency`` with the core extracted: 62.2% at ff_hot and 3.3 V in run X2, as in
+       run S2 on the schematic (60.8% in run X1 before the late enable). The 10 uA figure stays
+       on the pending list (``zcd_supply``).
+   * - DR41
+     - medium
+     - The trim's unit is 0.24 mV and its LSB 0.71 mV at tt and 0.78 mV at ff_hot, so the
+       search's rounding of up to one LSB is 114 uA at tt and 3.0 V and over 125 uA at ff_hot
+       and 3.3 V. With the latch's +-20 uA a die can open near +145 uA. The 15 to 16 carry is
+       level, so those two codes give one threshold.
+     - This is DR34 with the drawn core's figures. A sixth bit is excluded by the
+       specification's 5-bit trim.
+     - Open with DR34 (``zcd_step_gap``). Row ``zcd_current_mismatch`` covers eight samples
+       at tt only, as the specification places it.
+   * - DR42
+     - low
+     - ``nref`` rises while the detector is off, so calibration pulses (one a clock), pulses
+       inside a burst and the first pulse of a burst start from different bias states, and
+       the calibrated code holds in regulation only if ``vb`` settles by the crossing.
+     - None needed.
+     - Within each run of X2 the pulses after calibration open SW2 within 13 uA of each other
+       (for example +58.5 to +71.3 uA at ss_cold and 3.3 V, -1.7 to +3.6 uA at ff_hot and
+       2.0 V), first pulses of bursts included.
+   * - DR43
+     - low
+     - The delayed enable was named ``late``, the name of the latch's output.
+     - Renamed ``en_delayed``. The names are local to each subcircuit, so the nets never met.
+     - LVS of the detector (run U).
+
 Review runs
 -----------
 

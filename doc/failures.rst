@@ -60,6 +60,9 @@ Time step collapse after quiet stretches
    a pulse, and its stack node ``n4`` rests at -0.12 V.
    A scratch copy of the model cards with the PSP bulk resistances set to zero gave exactly
    the same run, to every printed digit, on this netlist.
+   With the drawn detector as Magic extracts it, 132 trim units one by one, the startup run at
+   ff_hot and 2.0 V stopped again, at 44.8 us after calibration (run X2 of Design review). With
+   each device's units merged into one with a multiplier, the same run completes (run X3).
 
 Twice the time points in every pulse of the whole circuit
    A pulse of the whole circuit took about 2,300 time points where the same pulse in the
@@ -265,6 +268,21 @@ Polarity latch wrong at -20 mV
    side of the latch down as it started and acted as an offset of more than 20 mV. ``clkb``
    now lies between ``dl`` and ``dg``, with ``glx`` and ``gref`` outside them, and the
    polarity is right at every corner and crossing.
+
+Detector bias slow once drawn
+   The first drawing of the detector gave a VIN current of 21 uA while on at tt, against
+   9.7 uA for the schematic, and a false early ``zc`` at codes 0 and 16. Every net had a trunk
+   in the spine and the trim units were spread over all six rows, so ``nref`` carried 311 fF of
+   wiring, ``pbias`` 147 fF and ``ibias`` 47 fF, against the 5, 5 and 3 fF estimated. At each
+   enable ``nref`` comes down from VIN, and NM holds ``pbias`` low while it does, so P2 drew
+   tens of uA for longer. Most of what was left on ``nref`` is the poly of 133 narrow units on
+   the field (87 aF/um² and 45 aF/um in Magic's deck). NM now has a row of its own beside the
+   input stage, NR sits in the middle two rows only, one narrow poly bar joins the gates of a
+   row, ``out2`` and ``pbias`` rise locally, and ``lx`` no longer runs beside ``ibias``. That
+   brought the current to 12.5 uA at tt and 13.4 uA at ff_hot, which cost 1.4 points of
+   efficiency at ff_hot and 3.3 V (60.8%, run X1 of Design review). S2 and the trim switch now
+   close some 40 ns late, so P2 has no path to ground while ``pbias`` is low, and the current is
+   10.4 uA at tt and 11.8 uA at ff_hot (run U of Drawn blocks).
 
 Buried layer slivers under the N-well taps
    The kit's deck grows a buried layer 1 um inside any wide NWell and adds the one that each

@@ -67,8 +67,12 @@ so that mismatch makes adjacent codes overlap rather than leave gaps.
 ## Results
 
 Every block is transistors on sg13_hv devices, and the logic is its RTL co-simulated in
-ngspice. The polarity latch is drawn (`doc/layout.rst`) and simulates as its extracted layout;
-the other blocks carry estimated wire loads. The limits are the specification's. The corners
+ngspice. The detector and the polarity latch, the core, are drawn (`doc/layout.rst`) and
+simulate as their extracted layouts, capacitance only; the other blocks carry estimated wire
+loads. In the detector's extraction the 132 units of NR, NM and the trim sinks are merged
+into one device with a multiplier for each of the seven (`taubuck/merge.py`, run by
+`make build`). That gives the same thresholds and delay as Magic's netlist at about half its
+cost a time point. The limits are the specification's. The corners
 are those of `signoff/corners.toml`.
 
 The figures below come from run S2, the `.ci/run` of commit b1a4a8b on a clean clone with an
@@ -218,8 +222,8 @@ The project needs these tools, all installed on the project's machines:
 ```
 make            # builds the logic and runs the regulation bench at the typical corner (about 7 minutes)
 make test       # unit tests, then signoff run on each configuration in signoff/
-make layout     # draws the polarity latch into build/gds (doc/layout.rst)
-make pictures   # redraws doc/polarity_latch.png from the GDS
+make layout     # draws the detector and the polarity latch into build/gds (doc/layout.rst)
+make pictures   # redraws doc/zcd.png and doc/polarity_latch.png from the GDS
 make crossings  # block benches at the crossings of the ranges, outside CI (doc/crossings.rst)
 make idle       # idle current over the full-length no-load record, about 50 CPU minutes
 make reviews    # whole-circuit runs of the open review items, outside CI (doc/design_review.rst)
@@ -236,8 +240,8 @@ prints.
 | `spice/` | one hand-written subcircuit a block, and the top level `taubuck.spice` |
 | `rtl/` | `cal_ctrl.sv`, the calibration logic |
 | `benches/` | whole-circuit decks, the bias start-up deck, the board around the macro, block decks in `blocks/`, the crossing corners (`crossings.toml`), the review runs (`reviews.toml`) and the full-length idle run (`idle_full.toml`) |
-| `taubuck/` | measurement code called by the benches (`python3 -m taubuck.post BENCH`, `python3 -m taubuck.rails`) and the cost report (`python3 -m taubuck.cost`) |
-| `tests/` | unit tests of the measurement code, and the planted faults in `faults/` |
-| `layout/` | the klayout.db script that draws the polarity latch, and the script that pictures a GDS |
-| `signoff/` | the sign-off configurations (the macro in `taubuck.toml`, the drawn latch in `polarity_latch.toml`), the locked limits and the pending list |
+| `taubuck/` | measurement code called by the benches (`python3 -m taubuck.post BENCH`, `python3 -m taubuck.rails`), the cost report (`python3 -m taubuck.cost`) and the merge of the detector's extracted units (`python3 -m taubuck.merge`) |
+| `tests/` | unit tests of the measurement code and the merge, their inputs in `cases/`, and the planted faults in `faults/` |
+| `layout/` | the klayout.db scripts that draw the detector (`zcd.py`) and the polarity latch, the rows and channels they share (`rows.py`), and the script that pictures a GDS |
+| `signoff/` | the sign-off configurations (the macro in `taubuck.toml`, the drawn detector in `zcd.toml` and the drawn latch in `polarity_latch.toml`), the locked limits and the pending list |
 | `doc/` | the design review, the design failures, the crossing runs and the drawn blocks |
