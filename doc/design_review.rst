@@ -584,6 +584,15 @@ has its trim units merged.
      - The delayed enable was named ``late``, the name of the latch's output.
      - Renamed ``en_delayed``. The names are local to each subcircuit, so the nets never met.
      - LVS of the detector (run U).
+   * - DR44
+     - high
+     - Found in the CI run of 5bd38cf (run T), not by the reader. At ff_hot and 3.3 V the
+       ``ontime`` bench cut the first pulse's phase B to 32.9 ns, because ``zc`` took 32 to
+       34 ns to fall after SW2 closed and the blanking had shrunk to 27.5 ns. SW2 opened near
+       1.7 mA. The regulation and startup runs did not show it.
+     - The blanking capacitor is now 4.7u by 4.7u (about 45 ns at ff_hot, 75 ns at tt).
+     - Project row ``phase_b``: every pulse of the ``ontime`` bench at least 150 ns, at every
+       corner and both VIN ends (213 to 394 ns before CI).
 
 Review runs
 -----------

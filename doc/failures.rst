@@ -284,6 +284,18 @@ Detector bias slow once drawn
    close some 40 ns late, so P2 has no path to ground while ``pbias`` is low, and the current is
    10.4 uA at tt and 11.8 uA at ff_hot (run U of Drawn blocks).
 
+Phase B cut short at the end of the blanking
+   In the CI run of 5bd38cf (run T) the ``ontime`` bench at ff_hot and 3.3 V gave a first
+   pulse whose phase B lasted 32.9 ns, so SW2 opened near 1.7 mA and the second pulse peaked at
+   2.35 mA. With the drawn detector ``zc`` takes 32 to 34 ns after SW2 closes to fall at
+   ff_hot and 43 to 46 ns at tt (scratch runs of the generated ontime decks with measures
+   added), and the blanking of the sequencer had shrunk to 27.5 ns at ff_hot, where the bias
+   current is highest. Without the late enable ``zc`` fell 3 to 7 ns sooner, and the second
+   pulse was cut instead. The blanking capacitor XCBL is now 4.7u by 4.7u, which gives
+   about 75 ns at tt, 45 ns at ff_hot and 125 ns at ss_cold, and every phase B of the bench is
+   213 to 394 ns at the three corners and both VIN ends. The project row ``phase_b`` now holds
+   each pulse of the bench to at least 150 ns.
+
 Buried layer slivers under the N-well taps
    The kit's deck grows a buried layer 1 um inside any wide NWell and adds the one that each
    ntap1 PCell draws. Where a tap stood near the NWell edge the two left strips under 1 um

@@ -84,7 +84,7 @@ XIXN xb x gnd gnd sg13_hv_nmos w=0.5u l=2u ng=1
 * Both ramps are fed from ls_on, so they draw nothing outside phase B.
 XBS cb ibias ls_on vlogic sg13_hv_pmos w=10u l=1u ng=1   $ 500 nA
 XBR cb ub gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
-XCBL cb gnd cap_cmim w=3u l=3u                          $ 40 ns blanking with the drain of XBS
+XCBL cb gnd cap_cmim w=4.7u l=4.7u                      $ 75 ns blanking at tt, 45 ns at ff_hot
 XBIP blankb cb vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1
 XBIN blankb cb gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
 XTS ct ibias ls_on vlogic sg13_hv_pmos w=1u l=1u ng=1    $ 50 nA

@@ -90,6 +90,18 @@ print strobe_end_ns
 print wait_ns
 print wait2_ns
 
+* PHASE B OF EACH PULSE
+* A detector that has not yet read the current as positive when the blanking ends opens SW2
+* near the peak, which shows as a phase B of a few tens of ns.
+meas tran tc2 when v(hs_on)=0.5 fall=1 td=$&ta2
+meas tran tc3 when v(hs_on)=0.5 fall=1 td=$&ta3
+let phase_b_ns = (tb1 - tc1)*1e9
+print phase_b_ns
+let phase_b_ns = (tb2 - tc2)*1e9
+print phase_b_ns
+let phase_b_ns = (tb3 - tc3)*1e9
+print phase_b_ns
+
 * TIME POINTS FROM PULSE START TO PULSE DONE
 foreach edge 1 2 3
   meas tran tpa when v(hs_on)=0.5 rise=$edge td=3.1u
