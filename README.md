@@ -75,40 +75,45 @@ into one device with a multiplier for each of the seven (`taubuck/merge.py`, run
 cost a time point. The limits are the specification's. The corners
 are those of `signoff/corners.toml`.
 
-The figures below come from run S2, the `.ci/run` of commit b1a4a8b on a clean clone with an
+The figures below come from run T2, the `.ci/run` of commit a8a0c7b on a clean clone with an
 empty HOME, except where the run column names another. Every whole-circuit run completed
-at every corner. Whole-circuit figures use the drawn polarity latch as extracted and every
-other block as its schematic. Rows not met stand in `signoff/pending`.
+at every corner. Whole-circuit figures use the drawn detector and polarity latch as extracted
+and every other block as its schematic. Rows not met stand in `signoff/pending`.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Output valley before each burst, 6.5 kohm, typical corner (row regulates_tt) | VREF +-20 mV | -2.2 mV at tt, 3.0 V | run S2 |
-| Output valley before each burst, 6.5 kohm, VIN 2.0 and 3.3 V | VREF +-20 mV | -1.8 to -2.3 mV at tt; -3.0 to -3.1 mV at ss_cold; -1.4 to -1.6 mV at ff_hot | run S2 |
-| Output valley at 40 and 150 uA, VIN 2.0 and 3.3 V | VREF +-20 mV | -1.2 to -3.3 mV at tt; -1.5 to -4.3 mV at ss_cold; -0.6 to -2.3 mV at ff_hot | run S2 |
-| Ripple, 6.5 kohm | at most 45 mV | 5.7 to 6.5 mV at tt; 8.6 to 10.3 mV at ss_cold; 5.1 to 5.4 mV at ff_hot | run S2 |
-| Inductor current at SW2 turn-off after calibration, 6.5 kohm | -90 to +150 uA | +38.8 to +45.9 uA at tt; +35.3 to +57.2 uA at ss_cold; +12.7 to +31.1 uA at ff_hot | run S2 |
-| The same with mismatch, 8 samples at tt, 150 uA | -90 to +150 uA | -12.4 to +85.8 uA | run S2 |
-| Current at which the latch's reading flips, VIN and VLOGIC ends (project row latch_flip) | +-20 uA | -9.8 to +7.2 uA at tt; -4.8 to +16.5 uA at ss_cold; -17.1 to +1.7 uA at ff_hot | run S2 |
-| Efficiency into 6.5 kohm, VIN and VLOGIC power | at least 60% | 68.8% (3.3 V) to 83.5% (2.0 V) at tt; 75.4% to 86.8% at ss_cold; 62.2% to 79.3% at ff_hot | run S2 |
-| SW1 and SW2 on together | none | 0 ns at tt | run S2 |
-| Enable to `cal_done`, 0.5 V precharge, 150 uA | at most 50 us | 35.8 us at tt; 40.8 us at ss_cold; 27.8 and 28.8 us at ff_hot | run S2 |
-| Final calibration code | 1 to 30 | 18 at tt; 16 at ss_cold; 19 at ff_hot; 12 to 25 over the mismatch samples | run S2 |
-| Valley of the bursts once OUT is back at VREF, with mismatch | VREF +-20 mV | -10.8 to +1.2 mV over 8 samples | run S2 |
-| Idle VIN current, no load, tt, 3.0 V | at most 2.5 uA | 0.615 uA over one whole no-load period | run S2 |
-| The same over the full-length record (`make idle`) | at most 2.5 uA | 0.609 uA | run Q2 |
-| Both switches off after EN falls in phase A, phase B or calibration | within 20 ns | 0 to 5.1 ns at every corner | run S2 |
-| OUT after EN falls | below 0.65 V | at most 0.549 V | run S2 |
-| VLOGIC at which the power-on reset releases, 20 us ramp, EN tied to VLOGIC | 0.55 to 1.05 V (project row) | 0.90 V at tt, 1.02 V at ss_cold, 0.71 V at ff_hot; no switch on before release, calibration from reset | run S2 |
-| Bias reference current after a VIN ramp (1 us and 1 ms) | at least 25 nA | 34.6 nA (ss_cold) to 97.0 nA (ff_hot) | run S2 |
-| Inductor peak of the pulses of a three-pulse burst, on-time generator | 2 mA +-20% | 1.66 to 1.94 mA at tt; 2.06 and 2.43 mA at ss_cold (over at 3.3 V); 1.59 to 1.78 mA at ff_hot (under at 2.0 V) | run S2 |
-| Lowest and highest internal node of the power stage and the sequencer over a pulse | within 150 mV of its rails | -105 to +98 mV at every corner and VIN end | run S2 |
-| Efficiency at typical (stretch) | at least 70% | 72.4% | run S2 |
+| Output valley before each burst, 6.5 kohm, typical corner (row regulates_tt) | VREF +-20 mV | -2.2 mV at tt, 3.0 V | run T2 |
+| Output valley before each burst, 6.5 kohm, VIN 2.0 and 3.3 V | VREF +-20 mV | -1.8 to -2.3 mV at tt; -3.0 to -3.1 mV at ss_cold; -1.4 to -1.6 mV at ff_hot | run T2 |
+| Output valley at 40 and 150 uA, VIN 2.0 and 3.3 V | VREF +-20 mV | -1.1 to -3.3 mV at tt; -1.5 to -4.3 mV at ss_cold; -0.6 to -2.3 mV at ff_hot | run T2 |
+| Ripple, 6.5 kohm | at most 45 mV | 5.7 to 6.6 mV at tt; 8.6 to 10.3 mV at ss_cold; 5.1 to 5.4 mV at ff_hot | run T2 |
+| Inductor current at SW2 turn-off after calibration, 6.5 kohm, core extracted | -90 to +150 uA | +0.4 to +66.9 uA at tt; +58.8 to +94.3 uA at ss_cold; -1.7 to +6.6 uA at ff_hot | run T2 |
+| The same with mismatch, 8 samples at tt, 150 uA | -90 to +150 uA | -22.8 to +70.4 uA | run T2 |
+| Current at which the latch's reading flips, VIN and VLOGIC ends (project row latch_flip) | +-20 uA | -9.6 to +7.3 uA at tt; -4.3 to +17.8 uA at ss_cold; -15.6 to +3.5 uA at ff_hot | run T2 |
+| Efficiency into 6.5 kohm, VIN and VLOGIC power, core extracted | at least 60% | 69.2% (3.3 V) to 83.3% (2.0 V) at tt; 75.1% to 86.8% at ss_cold; 62.2% to 78.9% at ff_hot | run T2 |
+| SW1 and SW2 on together | none | 0 ns at tt | run T2 |
+| Enable to `cal_done`, 0.5 V precharge, 150 uA | at most 50 us | 35.8 and 36.8 us at tt; 40.8 and 42.8 us at ss_cold; 27.8 and 28.8 us at ff_hot | run T2 |
+| Final calibration code | 1 to 30 | 18 at tt; 14 at ss_cold; 19 at ff_hot; 12 to 25 over the mismatch samples | run T2 |
+| Valley of the bursts once OUT is back at VREF, with mismatch | VREF +-20 mV | -10.8 to +1.2 mV over 8 samples | run T2 |
+| Idle VIN current, no load, tt, 3.0 V | at most 2.5 uA | 0.612 uA over one whole no-load period | run T2 |
+| The same over the full-length record (`make idle`) | at most 2.5 uA | 0.609 uA, schematic detector | run Q2 |
+| Both switches off after EN falls in phase A, phase B or calibration | within 20 ns | 0 to 5.1 ns at every corner | run T2 |
+| OUT after EN falls | below 0.65 V | at most 0.549 V | run T2 |
+| VLOGIC at which the power-on reset releases, 20 us ramp, EN tied to VLOGIC | 0.55 to 1.05 V (project row) | 0.90 V at tt, 1.02 V at ss_cold, 0.71 V at ff_hot; no switch on before release, calibration from reset | run T2 |
+| Bias reference current after a VIN ramp (1 us and 1 ms) | at least 25 nA | 34.6 nA (ss_cold) to 97.0 nA (ff_hot) | run T2 |
+| Inductor peak of the pulses of a three-pulse burst, on-time generator | 2 mA +-20% | 1.66 to 1.94 mA at tt; 2.06 and 2.43 mA at ss_cold (over at 3.3 V); 1.59 to 1.78 mA at ff_hot (under at 2.0 V) | run T2 |
+| Phase B of each pulse of that burst (project row phase_b) | at least 150 ns | 243 to 275 ns at tt; 334 to 394 ns at ss_cold; 213 to 228 ns at ff_hot | run T2 |
+| Lowest and highest internal node of the power stage and the sequencer over a pulse | within 150 mV of its rails | -105 to +95 mV at every corner and VIN end | run T2 |
+| Efficiency at typical (stretch) | at least 70% | 72.7% | run T2 |
 | Polarity latch, strobe to decided `late` for a 0.3 V swing (row decision of `signoff/polarity_latch.toml`) | at most 10 ns | 4.64 ns at tt, 8.24 ns at ss_cold, 3.27 ns at ff_hot | extracted layout, `signoff run signoff/polarity_latch.toml` |
+| Detector threshold at code 0 and code 31 (rows trim_low and trim_high of `signoff/zcd.toml`) | at most -11 mV and at least +4.5 mV | -13.1 and +6.4 mV at tt, -14.0 and +5.4 mV at ss_cold, -13.4 and +7.8 mV at ff_hot | extracted layout, run T2 and run U |
 
-Run S2 ended SIGNOFF PASS for polarity_latch and SIGNOFF OPEN for taubuck, and gave the
-values of run P (`signoff run signoff/taubuck.toml -j 7` on commit 6c03695, the same circuits
-and decks) for every row but `latch_flip`, whose post now also reads the last pulse of the
-bisection. Run Q2 is `make idle` on commit 22f1807, whose idle deck is this tree's.
+Run T2 ended SIGNOFF PASS for polarity_latch and zcd and SIGNOFF OPEN for taubuck. Run T, the
+`.ci/run` of 5bd38cf before the blanking was lengthened, differed from these figures in
+`ontime_peak`, where a pulse cut short at the blanking peaked at 2.35 mA at ff_hot and 3.3 V
+(DR44), by up to 4 mV in the highest internal node, and by up to 0.7 uA in the currents at SW2
+turn-off and at the latch's flip point. Run Q2 is
+`make idle` on commit 22f1807, before the detector was drawn. Run U is
+`signoff run signoff/zcd.toml` on 00c5f9d (`doc/layout.rst`).
 
 The figures of every row at every corner, and the rows still open with their reasons, are in
 the sign-off report of the CI run (`build/signoff/taubuck/report.json` and
@@ -164,9 +169,23 @@ time points, and how many fall inside each pulse and in each quiet microsecond.
 | P, the whole `signoff run signoff/taubuck.toml -j 7` (6c03695) | | | | | | 332 CPU minutes over 76 runs, 56 minutes of wall time on 7 cores shared with two review runs |
 | Q, idle at tt in CI form (22f1807) | 466.9 us | 290,650 | | | | 19.7 |
 | Q2, `make idle`, full-length record (22f1807) | 1,470.6 us | 783,861 | | | | 47.5 |
+| T2, regulation at every corner, 6.5 kohm, 40 and 150 uA, core extracted (a8a0c7b) | 57.4 to 139.3 us | 62,321 to 94,510 | 18 to 36 | 1,003 to 1,170 | 523 to 581 | 6.2 to 8.4 |
+| T2, startup at every corner and 8 mismatch samples | 59.3 to 68.5 us | 71,292 to 95,015 | 31 to 59 | 958 to 1,154 | 590 to 604 | 9.3 to 12.7 |
+| T2, idle at tt | 466.5 us | 294,381 | 52 | 1,088 | 507 | 24.0 |
+| T2, latch_flip, 12 runs | 12 us of pulses | 21,859 to 23,909 | 12 | | | 1.5 to 2.1 |
+| T2, en_drop, 9 runs, and por, 3 runs | | 13,503 to 18,518 | | | | 1.1 to 1.9 |
+| T2, ontime and pulse_rails, 12 runs | | 4,244 to 8,668 | | | | 0.3 to 1.0 |
+| T2, the whole `.ci/run` of a8a0c7b on a clean clone | | | | | | exit 0; 356 CPU minutes over 76 runs, none over 24.0 (the idle run), and 57.6 minutes of wall time on 8 cores (09:15:20 to 10:12:54) |
+| T, the whole `.ci/run` of 5bd38cf on a clean clone | | | | | | exit 0; 337 CPU minutes over 76 runs, none over 25.5, and about 58.5 minutes of wall time on 8 cores (08:03:42 to about 09:02) |
+| C, ontime at tt, 2.0 and 3.3 V, the detector as Magic extracts it, merged, and as its schematic (5bd38cf) | | 7,284 to 7,764 | 3 | | | 0.96 to 0.98 extracted; 0.48 to 0.60 merged; 0.43 to 0.63 schematic |
 | `make` on a clean clone of 70182e7: seven tt regulation runs | 60.3 to 100.4 us | 65,052 to 81,165 | 22 to 36 | 999 to 1,126 | 534 to 572 | 5.6 to 6.7; exit 0 after 405 s of wall time, beside one other run |
 
-Run S2 is the `.ci/run` of this tree on a clean clone, alone on the 8 cores. Runs N and P are
+Runs T and T2 are `.ci/run` on clean clones, each alone on the 8 cores. They are the first
+CI runs with the drawn detector, whose wiring (676 fF) and 330 coupling capacitors raise the
+cost of a time point. Merged units keep its device count at the schematic's (run C, six
+simulations at once on the 8 cores), but a startup run now takes up to 12.7 CPU minutes, over
+the 10 minutes aimed at, and the whole CI 57.6 minutes against its 60-minute target. Run S2 is
+the `.ci/run` of b1a4a8b on a clean clone, alone on the 8 cores. Runs N and P are
 on commit 6c03695: N is `signoff sim signoff/taubuck.toml latch_flip` at the three corners,
 with five to six simulations on the 8 cores, and P the sign-off of the macro, whose seven runs
 at a time shared the machine with two review runs. Runs Q and Q2 are `signoff
@@ -220,7 +239,8 @@ The project needs these tools, all installed on the project's machines:
 ## Use
 
 ```
-make            # builds the logic and runs the regulation bench at the typical corner (about 7 minutes)
+make            # builds and runs the regulation bench at the typical corner (about 7 minutes)
+make build      # the logic, the layouts, and the detector's extraction with its units merged
 make test       # unit tests, then signoff run on each configuration in signoff/
 make layout     # draws the detector and the polarity latch into build/gds (doc/layout.rst)
 make pictures   # redraws doc/zcd.png and doc/polarity_latch.png from the GDS
