@@ -3,8 +3,8 @@ import sys
 
 import klayout.db as db
 
-from rows import (GAP, METAL1, METAL2, METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN, METAL3_TEXT, NWELL, PAD, PITCH, POLY, PSD,
-                  RAIL, TGO, VIA1, VIA2, Drawing, check_stubs, draw_tracks, place_row, snap, taps)
+from rows import (GAP, METAL1, METAL2, METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN, METAL3_TEXT, NWELL, PAD,
+                  PITCH, PSD, RAIL, TGO, VIA2, Drawing, check_stubs, draw_tracks, place_row, taps)
 
 # DEVICES
 # name, w, l, ng, nets of the source and drain columns from the left, gate net.
@@ -278,7 +278,7 @@ def place_items(drawing, row, kind, x0, edge, side, channel, rails, pad_top, bar
 
 
 def draw_band(drawing, band, y0, x0, tracks, marks):
-    """Places a band from its bottom rail at y0 and returns its outline and rails."""
+    """Places a band from its bottom rail at y0 and returns the next band's y0, its channel and rails."""
     bottom_rail = y0 + RAIL / 2
     edge = y0 + RAIL + 1.0 + height(band.bottom)
     channel = {net: edge + 0.9 + band.pitch * tracks[net] for net in band.nets}

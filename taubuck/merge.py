@@ -2,10 +2,9 @@
 
 The trim array of the drawn detector is 132 separate units, which Magic extracts one by one.
 Units of the same size on the same four nets become one device with m, so ngspice evaluates
-seven devices instead of 132. Each keeps its own diffusion, as drawn: written as ng fingers,
-the units would share their diffusion in the model, which moved the detector's crossing by
-7 ns. Dummies, with all four terminals on one net, are left out. Wiring capacitors and every
-other line pass through.
+seven devices instead of 132. A multiplier keeps each unit a device with its own diffusion,
+as drawn, where ng fingers would stand for fingers that share theirs. Dummies, with all four
+terminals on one net, are left out. Wiring capacitors and every other line pass through.
 
     python3 -m taubuck.merge EXTRACTED.spice MERGED.spice
 """
