@@ -102,6 +102,43 @@ print phase_b_ns
 let phase_b_ns = (tb3 - tc3)*1e9
 print phase_b_ns
 
+* SECOND PULSE FOR THE MODEL
+* The detector's trip is the last rise of zc in phase B, because zc can still be high from
+* phase A when SW2 closes. Energies run from this pulse's start to the next one's.
+let half_vin = 0.5*v(vin)[length(time)-1]
+meas tran tzc2 when v(zc)=0.5 rise=last from=$&tc2 to=$&tb2
+meas tran tg2 when v(xps.g2)=$&half_vin fall=1 td=$&tc2
+meas tran tdone2 when v(pulse_done)=0.5 rise=1 td=$&tg2
+meas tran tstrobe2 when v(strobe)=0.5 rise=1 td=$&tg2
+meas tran izc2 find i(Vil) at=$&tzc2
+meas tran ioff2 find i(Vil) at=$&tg2
+let mid_a = (ta2 + tc2)/2
+let mid_b = (tc2 + tzc2)/2
+meas tran il_a find i(Vil) at=$&mid_a
+meas tran lx_a find v(lx) at=$&mid_a
+meas tran il_b find i(Vil) at=$&mid_b
+meas tran lx_b find v(lx) at=$&mid_b
+meas tran charge_a integ i(Vil) from=$&ta2 to=$&tc2
+let p_vin = -v(vin)*i(Vin)
+let p_vlogic = -v(vlogic)*i(Vlog)
+meas tran e_vin integ p_vin from=$&ta2 to=$&ta3
+meas tran e_vlogic integ p_vlogic from=$&ta2 to=$&ta3
+let model_ton_ns = (tc2 - ta2)*1e9
+let model_izc_ua = izc2*1e6
+let model_ioff_ua = ioff2*1e6
+let model_loop_ns = (tg2 - tzc2)*1e9
+let model_done_ns = (tdone2 - tg2)*1e9
+let model_strobe_ns = (tstrobe2 - tg2)*1e9
+let model_rsw1_ohm = (half_vin*2 - lx_a)/il_a
+let model_rsw2_ohm = -lx_b/il_b
+let model_charge_a_nc = charge_a*1e9
+let model_e_vin_pj = e_vin*1e12
+let model_e_vlogic_pj = e_vlogic*1e12
+let model_window_ns = (ta3 - ta2)*1e9
+foreach figure model_ton_ns model_izc_ua model_ioff_ua model_loop_ns model_done_ns model_strobe_ns model_rsw1_ohm model_rsw2_ohm model_charge_a_nc model_e_vin_pj model_e_vlogic_pj model_window_ns
+  print $figure
+end
+
 * TIME POINTS FROM PULSE START TO PULSE DONE
 foreach edge 1 2 3
   meas tran tpa when v(hs_on)=0.5 rise=$edge td=3.1u

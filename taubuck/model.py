@@ -1,0 +1,285 @@
+"""Block benches at sign-off's corner, then the real-number model with their figures.
+
+Usage: python3 -m taubuck.model [--agreement]
+Run by sign-off as a command bench: the corner comes from SIGNOFF_* and the runs go in
+$SIGNOFF_DIR. --agreement also runs the whole circuit on transistors into the same load and
+prints the gap between the two efficiencies.
+"""
+
+import argparse
+import contextlib
+import io
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from taubuck import measure, spectrum
+from taubuck.post import REQUIRED, regulation as transistor_figures
+from taubuck.waveform import WaveformError, load as load_waves
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL_SOURCES = ("model/model_tb.sv", "model/taubuck_model.sv", "rtl/cal_ctrl.sv")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+# BOARD
+INDUCTANCE = 100e-6
+DCR = 4.0
+CAPACITANCE = 100e-9
+VREF = 0.6
+
+# DESIGN VALUES
+# The sequencer's phase B timeout, which no block bench reaches, and the body diode that takes
+# a residual current once SW2 is open. The latch is taken to flip at zero current: its flip
+# point is held to +-20 uA by the latch_flip row and is not measured here.
+TIMEOUT = 3.0e-6
+DIODE_DROP = 0.7
+FLIP_CURRENT = 0.0
+
+# RECORDS
+SAMPLE_NS = 500
+SETTLE_US = 2000           # from enable to the start of a spectrum record
+RECORD_US = 40000
+EFFICIENCY_SPAN_US = (1000, 5000)
+
+
+class ModelError(Exception):
+    """A bench or model run that failed or left out a figure."""
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise ModelError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
+
+
+def corner():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VLOGIC")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelError(f"not run by sign-off: {', '.join(missing)} unset")
+    return {
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vin": number(os.environ["SIGNOFF_VDD"]),
+        "vlogic": number(os.environ["SIGNOFF_VLOGIC"]),
+        "iload": number(os.environ.get("SIGNOFF_ILOAD") or "0"),
+        "rload": number(os.environ.get("SIGNOFF_RLOAD") or "0"),
+    }
+
+
+def figures(text, wanted, source):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in wanted:
+            try:
+                found.setdefault(match.group(1), []).append(float(match.group(2)))
+            except ValueError:
+                raise ModelError(f"{source}: {match.group(1)} is not a number: {match.group(2)!r}") from None
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise ModelError(f"{source}: no figure {', '.join(missing)}")
+    return found
+
+
+# BLOCK BENCHES
+def spice(setup, name, deck, wanted, edit=None):
+    """Runs a project deck with sign-off's header and netlist in a folder of its own."""
+    folder = setup["folder"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = (ROOT / deck).read_text().splitlines()
+    body = "\n".join(lines[1:])
+    if edit:
+        body = edit(body)
+    text = f"{lines[0]}\n.include {setup['header']}\n.include {setup['netlist']}\n{body}\n"
+    (folder / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
+        raise ModelError(f"{deck} failed at this corner; see {folder / 'run.log'}")
+    found = figures(log, wanted, deck)
+    return {key: values[-1] for key, values in found.items()}
+
+
+def block_parameters(setup):
+    vin, vlogic = setup["vin"], setup["vlogic"]
+    pulse = spice(setup, "pulse", "benches/blocks/ontime.sp", (
+        "model_ton_ns", "model_izc_ua", "model_loop_ns", "model_done_ns", "model_strobe_ns",
+        "model_rsw1_ohm", "model_rsw2_ohm", "model_charge_a_nc", "model_e_vin_pj",
+        "model_e_vlogic_pj", "model_window_ns", "wait2_ns"))
+    detector = spice(setup, "detector", "benches/blocks/zcd.sp", (
+        "th_static_mv_c0", "th_static_mv_c16", "th_static_mv_c31"))
+    comparator = spice(setup, "comparator", "benches/blocks/comparator.sp", (
+        "t_fall_us", "t_rise_us", "center_mv", "th_startup_mv", "iq_na"))
+    bias = spice(setup, "bias", "benches/blocks/bias.sp", (
+        "t_ok_us", "ivin_na", "i_cmp_na", "i_seq_na"))
+
+    # The bias bench loads the comparator's mirror with a diode from VIN, which the
+    # comparator's own quiescent current already holds.
+    quiescent_vin = (bias["ivin_na"] - bias["i_cmp_na"] + comparator["iq_na"]) * 1e-9
+    quiescent_vlogic = bias["i_seq_na"] * 1e-9
+    window = pulse["model_window_ns"] * 1e-9
+
+    # The comparator bench ramps OUT at 10 mV/us through VREF. Its delays are stated from the
+    # crossing of VREF, so the offset's share of each is moved into the threshold.
+    ramp_mv_per_us = 10.0
+    offset_us = comparator["center_mv"] / ramp_mv_per_us
+    return {
+        "on_time": pulse["model_ton_ns"] * 1e-9,
+        "r_sw1": pulse["model_rsw1_ohm"],
+        "r_sw2": pulse["model_rsw2_ohm"],
+        "detect_current_mid": pulse["model_izc_ua"] * 1e-6,
+        "loop_delay": pulse["model_loop_ns"] * 1e-9,
+        "done_delay": pulse["model_done_ns"] * 1e-9,
+        "strobe_delay": pulse["model_strobe_ns"] * 1e-9,
+        "wait_time": pulse["wait2_ns"] * 1e-9,
+        "pulse_energy_vin": pulse["model_e_vin_pj"] * 1e-12 - vin * pulse["model_charge_a_nc"] * 1e-9
+                            - vin * quiescent_vin * window,
+        "pulse_energy_vlogic": pulse["model_e_vlogic_pj"] * 1e-12 - vlogic * quiescent_vlogic * window,
+        "threshold_low": detector["th_static_mv_c0"] * 1e-3,
+        "threshold_mid": detector["th_static_mv_c16"] * 1e-3,
+        "threshold_high": detector["th_static_mv_c31"] * 1e-3,
+        "comparator_offset": comparator["center_mv"] * 1e-3,
+        "startup_offset": comparator["th_startup_mv"] * 1e-3,
+        "comparator_delay_rise": (comparator["t_rise_us"] + offset_us) * 1e-6,
+        "comparator_delay_fall": (comparator["t_fall_us"] - offset_us) * 1e-6,
+        "bias_delay": bias["t_ok_us"] * 1e-6,
+        "quiescent_vin": quiescent_vin,
+        "quiescent_vlogic": quiescent_vlogic,
+    }
+
+
+# MODEL
+def compile_model(folder):
+    program = folder / "model.vvp"
+    sources = [str(ROOT / source) for source in MODEL_SOURCES]
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(program), "-s", "model_tb", *sources],
+                            capture_output=True, text=True)
+    (folder / "model.compile.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"the model does not compile:\n{result.stdout}{result.stderr}")
+    return program
+
+
+def run_model(setup, program, parameters, name, load_current, load_resistance, stop_us, record_start_us):
+    folder = setup["folder"]
+    values = dict(parameters, vin=setup["vin"], vlogic=setup["vlogic"], vref=VREF,
+                  inductance=INDUCTANCE, dcr=DCR, capacitance=CAPACITANCE,
+                  load_current=load_current, load_resistance=load_resistance,
+                  timeout_time=TIMEOUT, diode_drop=DIODE_DROP, flip_current=FLIP_CURRENT,
+                  out_start=0.0)
+    record = folder / f"{name}.record"
+    arguments = [f"+{key}={value:.9g}" for key, value in values.items()]
+    arguments += [f"+stop_us={stop_us}", f"+record_start_us={record_start_us}",
+                  f"+sample_ns={SAMPLE_NS}", f"+record={record}"]
+    (folder / f"{name}.parameters").write_text("\n".join(arguments) + "\n")
+    result = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or "model complete" not in log:
+        raise ModelError(f"the model run {name} did not finish; see {folder / (name + '.log')}")
+    found = figures(log, ("pulses", "trim_code", "calibrated_us"), name)
+    return log, found, record
+
+
+def optional(log, name):
+    """Values of a figure that the model prints only once it has happened."""
+    values = [float(match.group(2)) for match in map(FIGURE.match, log.splitlines())
+              if match and match.group(1) == name]
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m taubuck.model")
+    parser.add_argument("--agreement", action="store_true")
+    options = parser.parse_args(argv)
+    try:
+        setup = corner()
+        parameters = block_parameters(setup)
+        for key, value in parameters.items():
+            print(f"parameter {key} {value:.6g}")
+        program = compile_model(setup["folder"])
+        if options.agreement:
+            agreement(setup, program, parameters)
+        else:
+            converter(setup, program, parameters)
+    except (ModelError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def converter(setup, program, parameters):
+    """Start-up from 0 V at the load, then a 40 ms record of regulation."""
+    log, found, record = run_model(setup, program, parameters, "converter", setup["iload"], 0.0,
+                                   SETTLE_US + RECORD_US, SETTLE_US)
+    startup = optional(log, "startup_us")
+    if not startup:
+        raise ModelError("the model never reached VREF - 20 mV after calibration")
+    izcd = optional(log, "izcd_ua")
+    if not izcd:
+        raise ModelError("no pulse after calibration in the model")
+    waves = spectrum.read_record(record)
+    print(f"startup_us = {startup[0]:.4g}")
+    print(f"calibrated_us = {found['calibrated_us'][0]:.4g}")
+    print(f"trim_code = {found['trim_code'][0]:.0f}")
+    for value in izcd:
+        print(f"izcd_ua = {value:.4g}")
+    print(f"inband_dbv = {spectrum.inband_dbv(waves['time'], waves['out']):.4g}")
+    print(f"pulses = {found['pulses'][0]:.0f}")
+    record.unlink()
+
+
+def agreement(setup, program, parameters):
+    """Model and transistor efficiencies into the same resistor."""
+    if setup["rload"] <= 0:
+        raise ModelError("the agreement bench needs rload")
+    start, end = EFFICIENCY_SPAN_US
+    _, _, record = run_model(setup, program, parameters, "agreement", 0.0, setup["rload"], end, 0)
+    waves = spectrum.read_record(record)
+    model = spectrum.efficiency(waves, start * 1e-6, end * 1e-6, CAPACITANCE)
+    record.unlink()
+
+    transistor = whole_circuit(setup)
+    print(f"model_efficiency_pct = {model:.4g}")
+    print(f"transistor_efficiency_pct = {transistor:.4g}")
+    print(f"efficiency_gap_pp = {abs(model - transistor):.4g}")
+
+
+# TRANSISTOR RUN
+def whole_circuit(setup):
+    """The regulation deck into rload at this corner, and its efficiency as that bench gives it."""
+    folder = setup["folder"] / "transistor"
+    folder.mkdir(parents=True, exist_ok=True)
+    # The top level names the logic's compiled RTL under $ROOT, which sign-off fills in for its
+    # own decks. This run gets a copy with the path written out.
+    top = (ROOT / "spice/taubuck.spice").read_text().replace("$ROOT", str(ROOT))
+    (folder / "taubuck.spice").write_text(top)
+
+    def edit(body):
+        body = body.replace(".include spice/taubuck.spice", f".include {folder / 'taubuck.spice'}")
+        body, count = re.subn(r"^\.param rload=\S+", f".param rload={setup['rload']:.6g}", body, flags=re.MULTILINE)
+        if count != 1:
+            raise ModelError("benches/regulation.sp: no '.param rload=' line to set")
+        return body
+
+    spice(setup, "transistor", "benches/regulation.sp", (), edit)
+    printed = io.StringIO()
+    try:
+        with contextlib.redirect_stdout(printed):
+            transistor_figures(load_waves(folder / "waves.txt", REQUIRED["regulation"]))
+    except (WaveformError, measure.MeasureError) as error:
+        raise ModelError(f"transistor run: {error}") from None
+    (folder / "figures.txt").write_text(printed.getvalue())
+    found = figures(printed.getvalue(), ("efficiency_pct",), "regulation")
+    return found["efficiency_pct"][-1]
+
+
+if __name__ == "__main__":
+    sys.exit(main())
