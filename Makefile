@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 RTL := rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
 LAYOUTS := build/gds/polarity_latch.gds build/gds/zcd.gds
 
-.PHONY: all build layout pictures unit test regulation idle reviews crossings clean
+.PHONY: all build layout pictures unit test regulation idle reviews crossings flow clean
 
 all: regulation
 
@@ -82,6 +82,10 @@ crossings: layout
 	for run in $$failed; do echo "  failed: $$run"; done; \
 	echo "figures in build/crossings/figures.txt, logs in build/crossings"; \
 	[ -z "$$failed" ]
+
+# calibration logic through the stock OpenROAD flow, its runs and reports in build/flow
+flow:
+	SIGNOFF_DIR= $(PYTHON) flow/run.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -247,6 +247,7 @@ make pictures   # redraws doc/zcd.png and doc/polarity_latch.png from the GDS
 make crossings  # block benches at the crossings of the ranges, outside CI (doc/crossings.rst)
 make idle       # idle current over the full-length no-load record, about 50 CPU minutes
 make reviews    # whole-circuit runs of the open review items, outside CI (doc/design_review.rst)
+make flow       # the calibration logic through the OpenROAD flow into build/flow (about 1 minute)
 ```
 
 `.ci/run` installs what these commands need and runs `make test`. The figures not met yet,
