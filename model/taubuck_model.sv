@@ -151,13 +151,15 @@ module taubuck_model (
         endcase
     endfunction
 
-    // time for the current to fall or rise from now to a level, or a large value if never
+    // time for the current to fall or rise from now to a level, 0 if already past it, or a
+    // large value if never
     function automatic real time_to(input int which, input real level);
         real r, far, ratio;
         r = resistance(which);
         far = (source_voltage(which) - out) / r;
         ratio = (level - far) / (current - far);
-        if (ratio <= 0.0 || ratio > 1.0) time_to = 1.0;
+        if (ratio <= 0.0) time_to = 1.0;
+        else if (ratio >= 1.0) time_to = 0.0;
         else time_to = -inductance / r * $ln(ratio);
     endfunction
 
