@@ -52,8 +52,8 @@ First review
      - Calibration pulses skip the wait and end within 900 ns of their edge. The latch output
        is read at the next edge. A pulse that ends on the 3 us timeout casts no vote. A bit
        ends once three votes agree. A 64-clock watchdog ends the search on the mid code.
-     - Row ``calibration_time`` at every corner (exists). Logic bench cases for a missing
-       ``pulse_done`` and a stopped clock (later).
+     - Row ``calibration_time`` at every corner (exists). Cases of the logic bench for a
+       missing ``pulse_done``, a timeout pulse and a stopped clock (exists, row ``logic_bench``).
    * - DR5
      - high
      - Forced pulses of 7.4 to 12.5 mV from the 0.5 V precharge end at 0.68 to 0.78 V, so at
@@ -213,14 +213,14 @@ faults below. The EN path to both switches, the ``cal_pulse`` timing against the
        no clock edge, so ``run`` never rises again and OUT decays to 0 V.
      - CLK must run from before EN rises until ``cal_done`` is high. The README states this at
        the ``clk`` port.
-     - Stated. A logic bench case is on the pending list.
+     - Stated. A case of the logic bench drops EN with CLK stopped (exists, row ``logic_bench``).
    * - DR19
      - low
      - If ``bias_ok`` did not fall with EN, a short EN pulse would let ``run`` rise while the
        bias restarts, and the unbiased comparator would make the sequencer pulse flat out.
      - The bias block clears ``bias_ok`` while EN is low (device XMK5).
-     - Already handled in the circuit. An EN pulse shorter than the bias restart is on the
-       pending list as a bench case.
+     - Already handled in the circuit. A case of the logic bench pulses EN low for less than the
+       bias restart (exists, row ``logic_bench``).
 
 Review of the first cut
 -----------------------

@@ -24,6 +24,8 @@ class Bench:
 BENCHES = (
     Bench("reset", RTL + ("benches/logic/cal_ctrl_reset_tb.sv",), "cal_ctrl_reset_tb",
           ("unknown_outputs",)),
+    Bench("calibration", RTL + ("model/taubuck_model.sv", "benches/logic/cal_ctrl_model_tb.sv"),
+          "cal_ctrl_model_tb", ("failures", "known_misses", "checks")),
 )
 
 

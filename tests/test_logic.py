@@ -59,3 +59,30 @@ def test_reset_bench_runs_outside_the_source_tree(tmp_path):
     assert ran.returncode == 0, ran.stderr
     assert ran.stdout.startswith("unknown_outputs = ")
     assert (tmp_path / "reset.vvp").is_file()
+
+
+def calibration_bench():
+    return next(bench for bench in logic.BENCHES if bench.name == "calibration")
+
+
+def test_calibration_bench_has_no_failure(tmp_path, capsys):
+    assert logic.run([calibration_bench()], tmp_path) == 0
+    printed = capsys.readouterr().out
+    assert "failures = 0\n" in printed
+    assert "checks = " in printed
+
+
+def test_planted_vote_fault_fails_the_calibration_bench(tmp_path, capsys):
+    copy = tmp_path / "project"
+    bench = calibration_bench()
+    for source in bench.sources:
+        (copy / source).parent.mkdir(parents=True, exist_ok=True)
+        (copy / source).write_text((logic.ROOT / source).read_text())
+    patch = logic.ROOT / "tests" / "faults" / "cal_ctrl_majority_at_two_votes.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+
+    planted = logic.Bench(bench.name, tuple(str(copy / source) for source in bench.sources), bench.top,
+                          bench.figures)
+    assert logic.run([planted], tmp_path / "run") == 0
+    failures = [line for line in capsys.readouterr().out.splitlines() if line.startswith("failures = ")]
+    assert len(failures) == 1 and int(failures[0].split(" = ")[1]) > 0
