@@ -184,7 +184,8 @@ def run_model(setup, program, parameters, name, load_current, load_resistance, s
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or "model complete" not in log:
         raise ModelError(f"the model run {name} did not finish; see {folder / (name + '.log')}")
-    found = figures(log, ("pulses", "trim_code", "calibrated_us"), name)
+    found = figures(log, ("pulses", "trim_code"), name)
+    found["calibrated_us"] = optional(log, "calibrated_us")
     return log, found, record
 
 
@@ -219,15 +220,17 @@ def converter(setup, program, parameters):
     """Start-up from 0 V at the load, then a 40 ms record of regulation."""
     log, found, record = run_model(setup, program, parameters, "converter", setup["iload"], 0.0,
                                    SETTLE_US + RECORD_US, SETTLE_US)
+    # A converter that never reaches regulation gets the record's length as its figure, a
+    # lower bound that fails the row, and says so.
     startup = optional(log, "startup_us")
     if not startup:
-        raise ModelError("the model never reached VREF - 20 mV after calibration")
+        startup = [SETTLE_US + RECORD_US - 1.0]
+        print(f"model: OUT never reached VREF - 20 mV after calibration in {startup[0]:.0f} us", file=sys.stderr)
     izcd = optional(log, "izcd_ua")
-    if not izcd:
-        raise ModelError("no pulse after calibration in the model")
     waves = spectrum.read_record(record)
     print(f"startup_us = {startup[0]:.4g}")
-    print(f"calibrated_us = {found['calibrated_us'][0]:.4g}")
+    for value in found["calibrated_us"]:
+        print(f"calibrated_us = {value:.4g}")
     print(f"trim_code = {found['trim_code'][0]:.0f}")
     for value in izcd:
         print(f"izcd_ua = {value:.4g}")
@@ -257,13 +260,22 @@ def whole_circuit(setup):
     """The regulation deck into rload at this corner, and its efficiency as that bench gives it."""
     folder = setup["folder"] / "transistor"
     folder.mkdir(parents=True, exist_ok=True)
-    # The top level names the logic's compiled RTL under $ROOT, which sign-off fills in for its
-    # own decks. This run gets a copy with the path written out.
-    top = (ROOT / "spice/taubuck.spice").read_text().replace("$ROOT", str(ROOT))
+    # Sign-off fills in $ROOT and the kit's standard cells for its own decks only. This run
+    # gets a copy of the top level that reads the logic's compiled RTL through a link in its
+    # folder, and the kit's cell netlist.
+    program = ROOT / "build/cal_ctrl.vvp"
+    if not program.is_file():
+        raise ModelError(f"{program} is missing; make build compiles it")
+    link = folder / "cal_ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(program)
+    top = (ROOT / "spice/taubuck.spice").read_text().replace("$ROOT/build/cal_ctrl.vvp", "./cal_ctrl.vvp")
     (folder / "taubuck.spice").write_text(top)
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
     def edit(body):
-        body = body.replace(".include spice/taubuck.spice", f".include {folder / 'taubuck.spice'}")
+        body = body.replace(".include spice/taubuck.spice",
+                            f".include {cells}\n.include {folder / 'taubuck.spice'}")
         body, count = re.subn(r"^\.param rload=\S+", f".param rload={setup['rload']:.6g}", body, flags=re.MULTILINE)
         if count != 1:
             raise ModelError("benches/regulation.sp: no '.param rload=' line to set")
