@@ -13,8 +13,8 @@ module model_tb;
     real stop_time, record_start, sample_step;   // ns
     real done_time, regulation_time;   // ns from EN, -1 until seen
     real izcd_low, izcd_high;
-    integer after_done, record;
-    string record_name;
+    integer after_done, record, trace;
+    string record_name, trace_name;
     logic clock_running = 1'b1;
 
     // CLOCK
@@ -46,6 +46,15 @@ module model_tb;
 
     always @(posedge cal_done) done_time = $realtime - enable_time;
 
+    // CALIBRATION TRACE
+    // One line a calibration pulse: the code it ran on, the latch's reading and OUT.
+    always @(posedge dut.pulse_done) begin
+        #(dut.strobe_delay * 1e9 + 1.0);
+        if (trace != 0 && dut.cal_mode)
+            $fdisplay(trace, "%.9e %0d %0d %.9e %.9e", $realtime * 1e-9, trim, dut.late,
+                      dut.switch_off_current, dut.out);
+    end
+
     initial begin
         real value;
         dut.load_parameters();
@@ -56,6 +65,7 @@ module model_tb;
         if (!$value$plusargs("sample_ns=%f", sample_step)) $fatal(1, "model_tb: no +sample_ns");
         if (!$value$plusargs("record=%s", record_name)) $fatal(1, "model_tb: no +record");
         record = $fopen(record_name, "w");
+        trace = $value$plusargs("trace=%s", trace_name) ? $fopen(trace_name, "w") : 0;
         if (record == 0) $fatal(1, "model_tb: cannot write %s", record_name);
         $fdisplay(record, "# time_s out_v e_vin_j e_vlogic_j e_load_j");
 
@@ -70,6 +80,7 @@ module model_tb;
             #(sample_step) sample();
         end
         $fclose(record);
+        if (trace != 0) $fclose(trace);
 
         $display("pulses = %0d", dut.pulses);
         $display("calibration_pulses = %0d", dut.calibration_pulses);

@@ -90,7 +90,9 @@ module cal_ctrl (
             settle_count <= 3'd0;
             fired        <= 1'b0;
         end else begin
-            fired <= fire;
+            // fired holds until the pulse reports done, so a late pulse_done still votes and
+            // no pulse is requested over an unfinished one
+            fired <= fire || (fired && !pulse_done);
 
             case (state)
                 WAIT_BIAS: if (bias_sync[1]) state <= SETTLE;

@@ -535,18 +535,7 @@ module cal_ctrl_model_tb;
     // MAIN
     initial begin
         // KNOWN MISSES
-        // fired lasts one clock, so a pulse whose pulse_done comes later is requested over and
-        // its vote is dropped
-        known_miss("pulse_done missing for good: no request over an unfinished pulse",
-                   "cal_ctrl requests a pulse every other clock while pulse_done stays low");
-        known_miss("pulse_done missing for 12 clocks: no request over an unfinished pulse",
-                   "cal_ctrl requests a pulse every other clock while pulse_done stays low");
-        known_miss("pulse_done missing for 12 clocks: every pulse on the code of the votes so far",
-                   "cal_ctrl drops the vote of a pulse whose pulse_done comes more than a clock after the request");
-        known_miss("one pulse on the timeout: no request over an unfinished pulse",
-                   "cal_ctrl requests a pulse two clocks into the 3 us timeout pulse");
-        known_miss("every pulse on the timeout: no request over an unfinished pulse",
-                   "cal_ctrl requests a pulse two clocks into every 3 us timeout pulse");
+        // none at present; a case that fails is listed here with known_miss(check, reason)
 
         codes_across_trim();
         split_votes();
