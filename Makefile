@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 RTL := rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
 LAYOUTS := build/gds/polarity_latch.gds build/gds/zcd.gds
 
-.PHONY: all build layout pictures unit test regulation idle reviews crossings flow clean
+.PHONY: all build layout pictures plots noise unit test regulation idle reviews crossings flow clean
 
 all: regulation
 
@@ -82,6 +82,15 @@ crossings: layout
 	for run in $$failed; do echo "  failed: $$run"; done; \
 	echo "figures in build/crossings/figures.txt, logs in build/crossings"; \
 	[ -z "$$failed" ]
+
+# the datasheet's curves: the model bench at tt gives the parameters, taubuck/plots.py the PNGs
+plots:
+	signoff sim signoff/taubuck.toml model --corner tt --out build/signoff/plots
+	$(PYTHON) -m taubuck.plots build/signoff/plots/spec doc
+
+# the comparator's input-referred noise at its trip point (.noise), for the datasheet's estimate
+noise:
+	signoff sim benches/noise.toml comparator_noise --out build/signoff/noise
 
 # calibration logic through the stock OpenROAD flow, its runs and reports in build/flow
 flow:

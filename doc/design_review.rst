@@ -593,6 +593,15 @@ has its trim units merged.
      - The blanking capacitor is now 4.7u by 4.7u (about 45 ns at ff_hot, 75 ns at tt).
      - Project row ``phase_b``: every pulse of the ``ontime`` bench at least 150 ns, at every
        corner and both VIN ends (213 to 394 ns before CI).
+   * - DR45
+     - medium
+     - Found by the logic bench around the model, not by the reader. ``fired`` lasted one
+       clock, so with ``pulse_done`` held low, or a calibration pulse ending on the 3 us
+       timeout, ``cal_ctrl`` requested a pulse every other clock over the unfinished one, and a
+       pulse whose ``pulse_done`` came after the next edge cast no vote.
+     - ``fired`` holds until ``pulse_done`` is seen.
+     - Row ``logic_bench``: its five checks of these cases pass, and the whole circuit runs the
+       changed RTL in CI.
 
 Review runs
 -----------

@@ -96,6 +96,41 @@ SW2 on while VIN rises without VLOGIC
    low. In a power-stage bench ramping VIN to 2.0 and 3.3 V with VLOGIC at zero, SW2's gate
    then peaks at 38 to 72 mV at tt, ss_cold and ff_hot, and SW1's overdrive stays under 0.19 V.
 
+A vote dropped when ``pulse_done`` came late
+   The logic bench around the model held ``pulse_done`` low for some clocks and ran pulses that
+   ended on the 3 us timeout. ``fired`` lasted one clock, so a pulse whose ``pulse_done`` came
+   after the next edge lost its vote, and the logic requested a new pulse every other clock
+   over the unfinished one. In normal operation each calibration pulse ends within a clock, so
+   no transistor run showed it. ``fired`` now holds until ``pulse_done`` is seen, and the five
+   bench checks that failed (first kept as listed misses) pass.
+
+Reset test blind to a level reset at time zero
+   A reset test that started EN at 0 with no edge, and the clock stopped, left every output at
+   X, because the asynchronous clear of an RTL register acts on the falling edge of EN in
+   simulation. In silicon the clear holds as long as EN is low. The reset test drives EN from X
+   to 0 at time zero, as a driver powering up does.
+
+Model and flow
+--------------
+
+No regulation after calibration in the model
+   The first model run calibrated and then let OUT decay to zero. The wait ramp's ``ready``
+   was only armed when ``pulse_done`` rose, and ``pulse_done`` had risen during calibration,
+   where the ramp is held clear. ``ready`` is now armed whenever ``pulse_done`` is high outside
+   calibration, as the sequencer's ramp does.
+
+Detector level already passed at the start of phase B
+   With a detector offset that leaves every code early by 1 mA, the level lies above the peak
+   current, and the model's time to reach it returned its "never" value. Every calibration
+   pulse then ended on the timeout and the watchdog chose code 16. The model now trips at once
+   there.
+
+Clock-tree dummy loads without parasitics
+   The flow's first derated timing failed its own check for drivers without parasitics. The
+   eight ``clkload`` cells that the clock-tree step adds drive no net, and in openroad
+   ``get_nets -of_objects`` on an unconnected pin returns the string ``NULL``. The check now
+   counts only drivers connected to a net.
+
 Blocks
 ------
 

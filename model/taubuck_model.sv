@@ -189,6 +189,8 @@ module taubuck_model (
         energy_vin = energy_vin + vin * quiescent_vin * span;
         energy_vlogic = energy_vlogic + vlogic * quiescent_vlogic * span;
         out = out + (charge - drain) / capacitance;
+        // the load stops drawing once OUT is at ground
+        if (out < 0.0) out = 0.0;
         last_update = now;
     endtask
 

@@ -60,14 +60,16 @@ def main(argv):
     if len(argv) != 2:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    logs = sorted(Path(argv[1]).glob("*/*/run.log"))
+    # a deck's run, or a block run inside a command bench's run
+    base = Path(argv[1])
+    logs = sorted(base.glob("*/*/run.log")) + sorted(base.glob("*/*/*/run.log"))
     if not logs:
         print(f"no run.log below {argv[1]}", file=sys.stderr)
         return 1
     print(f"{'run':44s} {'CPU min':>8s} {'points':>8s} {'us':>6s} {'pulses':>6s} {'a pulse':>8s} {'a quiet us':>10s}")
     for log in logs:
         row = describe(log.parent)
-        run = f"{log.parent.parent.name}/{log.parent.name}"
+        run = str(log.parent.relative_to(base))
         extra = (f"{row['us']:6.1f} {row['pulses']:6d} {row['per_pulse']:8.0f} {row['per_quiet_us']:10.0f}"
                  if "us" in row else f"{'-':>6s} {'-':>6s} {'-':>8s} {'-':>10s}")
         print(f"{run:44s} {row['cpu_min']:8.2f} {row['points']:8d} {extra}")

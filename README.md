@@ -49,6 +49,9 @@ The search ends on the last code read early, so SW2 then opens between the flip 
 trim step above it. The trim's weights (3, 6, 11, 21 and 41 units) are a little under binary,
 so that mismatch makes adjacent codes overlap rather than leave gaps.
 
+The datasheet (`doc/datasheet.rst`) gives every row at every corner with the run that made
+it, the main curves, the noise estimate and the rows not met.
+
 ## Ports
 
 | Port | Direction | Level | Function |
@@ -235,6 +238,9 @@ The project needs these tools, all installed on the project's machines:
   IHP SG13G2 kit under `$PDK_ROOT`.
 - Python 3 with numpy and pytest, and a Python with KLayout's `klayout.db` module for the
   layout scripts (`$PYTHON_EXE`, or the `klayout` package that `.ci/run` installs).
+- OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, for the calibration
+  logic's flow.
+- matplotlib, for `make plots` only (the datasheet's curves); CI does not run it.
 
 ## Use
 
@@ -248,6 +254,8 @@ make crossings  # block benches at the crossings of the ranges, outside CI (doc/
 make idle       # idle current over the full-length no-load record, about 50 CPU minutes
 make reviews    # whole-circuit runs of the open review items, outside CI (doc/design_review.rst)
 make flow       # the calibration logic through the OpenROAD flow into build/flow (about 1 minute)
+make plots      # the model bench at tt, then the datasheet's curves into doc/ (about 5 minutes)
+make noise      # the comparator's input-referred noise from .noise at the three corners
 ```
 
 `.ci/run` installs what these commands need and runs `make test`. The figures not met yet,
@@ -260,9 +268,11 @@ prints.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top level `taubuck.spice` |
 | `rtl/` | `cal_ctrl.sv`, the calibration logic |
-| `benches/` | whole-circuit decks, the bias start-up deck, the board around the macro, block decks in `blocks/`, the crossing corners (`crossings.toml`), the review runs (`reviews.toml`) and the full-length idle run (`idle_full.toml`) |
-| `taubuck/` | measurement code called by the benches (`python3 -m taubuck.post BENCH`, `python3 -m taubuck.rails`), the cost report (`python3 -m taubuck.cost`) and the merge of the detector's extracted units (`python3 -m taubuck.merge`) |
+| `model/` | the real-number model of the converter (`taubuck_model.sv`) and the testbench that runs it from enable (`model_tb.sv`) |
+| `flow/` | the OpenROAD flow's design configuration, constraints and the script that runs it and times the result (`run.py`) |
+| `benches/` | whole-circuit decks, the bias start-up deck, the board around the macro, block decks in `blocks/`, the logic's testbenches in `logic/`, the comparator's noise run (`noise.toml`), the crossing corners (`crossings.toml`), the review runs (`reviews.toml`) and the full-length idle run (`idle_full.toml`) |
+| `taubuck/` | measurement code called by the benches (`python3 -m taubuck.post BENCH`, `python3 -m taubuck.rails`), the model's driver (`python3 -m taubuck.model`), the spectrum and efficiency of its records (`spectrum.py`), the logic benches' runner (`python3 -m taubuck.logic`), the datasheet's curves and table (`plots.py`, `datasheet.py`), the cost report (`python3 -m taubuck.cost`) and the merge of the detector's extracted units (`python3 -m taubuck.merge`) |
 | `tests/` | unit tests of the measurement code and the merge, their inputs in `cases/`, and the planted faults in `faults/` |
 | `layout/` | the klayout.db scripts that draw the detector (`zcd.py`) and the polarity latch, the rows and channels they share (`rows.py`), and the script that pictures a GDS |
 | `signoff/` | the sign-off configurations (the macro in `taubuck.toml`, the drawn detector in `zcd.toml` and the drawn latch in `polarity_latch.toml`), the locked limits and the pending list |
-| `doc/` | the design review, the design failures, the crossing runs and the drawn blocks |
+| `doc/` | the datasheet with its curves, the design review, the design failures, the crossing runs and the drawn blocks |
