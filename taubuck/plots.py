@@ -27,6 +27,16 @@ FIGURE_SIZE = (5.0, 3.2)
 TRANSISTOR_TT = {2.0: 83.3, 3.3: 69.2}
 
 
+def finish(figure, axes, xlabel, ylabel, title, path):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+
+
 def parameters(runs, vdd):
     """The plusargs of the model bench's run at tt, 92 uA and this VIN, less the run's own."""
     path = Path(runs) / "model" / f"tt_iload_92u_vdd_{vdd}" / "converter.parameters"
@@ -60,13 +70,8 @@ def efficiency_curve(program, runs, folder, output):
         axes.plot([92], [TRANSISTOR_TT[vdd]], marker="s", linestyle="none", color=axes.lines[-1].get_color(),
                   label=f"transistors, 6.5 kohm, {vdd} V (run T2)")
     axes.axhline(60, color="grey", linestyle="--", linewidth=1)
-    axes.set_xlabel("load current (uA)")
-    axes.set_ylabel("efficiency (%)")
-    axes.set_title("Efficiency at tt, VIN and VLOGIC power")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output / "efficiency.png", dpi=100)
+    finish(figure, axes, "load current (uA)", "efficiency (%)", "Efficiency at tt, VIN and VLOGIC power",
+           output / "efficiency.png")
 
 
 def startup_curve(program, runs, folder, output):
@@ -78,13 +83,8 @@ def startup_curve(program, runs, folder, output):
         if done:
             axes.axvline(done[0], color=axes.lines[-1].get_color(), linestyle=":", linewidth=1)
     axes.axhline(0.58, color="grey", linestyle="--", linewidth=1)
-    axes.set_xlabel("time from EN (us)")
-    axes.set_ylabel("OUT (V)")
-    axes.set_title("Start-up from 0 V at 92 uA, tt (dotted: cal_done)")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output / "startup.png", dpi=100)
+    finish(figure, axes, "time from EN (us)", "OUT (V)", "Start-up from 0 V at 92 uA, tt (dotted: cal_done)",
+           output / "startup.png")
 
 
 def spectrum_curve(program, runs, folder, output):
@@ -102,13 +102,8 @@ def spectrum_curve(program, runs, folder, output):
     axes.axvspan(200, 5000, color="grey", alpha=0.15)
     axes.set_xlim(25, 1e6)
     axes.set_ylim(-200, 0)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("power a bin (dBV^2)")
-    axes.set_title("Output spectrum, model, tt, 3.3 V, 40 ms")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output / "spectrum.png", dpi=100)
+    finish(figure, axes, "frequency (Hz)", "power a bin (dBV^2)", "Output spectrum, model, tt, 3.3 V, 40 ms",
+           output / "spectrum.png")
 
 
 def calibration_curve(program, runs, folder, output):
