@@ -118,9 +118,8 @@ on the commit that carries this datasheet).
 .. figure:: efficiency.png
 
    Efficiency against load at VIN 2.0 and 3.3 V, counting VIN and VLOGIC power. The squares
-   are the whole circuit on transistors into 6.5 kohm at tt (run T2). The model reads 2.7 to
-   3.6 points below the transistors at the same load, within the 4 points of the
-   ``model_agreement`` row.
+   are the whole circuit on transistors into 6.5 kohm at tt (run T2), where the model gives
+   the agreement row's gap (table above).
 
 .. figure:: startup.png
 
@@ -177,7 +176,14 @@ The model bench (``python3 -m taubuck.model``) runs the on-time, detector, compa
 benches at the corner and VIN of the run, then the model from 0 V for 42 ms, and prints the
 start-up time, the 200 Hz to 5 kHz content of the last 40 ms, the code, and the current at SW2
 turn-off after calibration. The agreement bench adds the regulation deck on transistors into
-6.5 kohm at the same corner and compares the two efficiencies.
+6.5 kohm at the same corner and compares the two efficiencies. That transistor run is the
+regulation row's own record (about 5.3 CPU minutes), which ends once three bursts after
+calibration are recorded, because the efficiency is taken over whole burst cycles after the
+first.
+
+Run M3 is ``signoff sim signoff/taubuck.toml model agreement -j 7`` on commit 24b658b, and run
+M4 the same on the commit that took phase A from SW1's gate (design failures, Model and flow).
+In M3 the model read 2.8 to 3.6 points below the transistors, and in M4 0.16 to 1.04 points.
 
 Calibration logic
 -----------------

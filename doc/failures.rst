@@ -125,6 +125,15 @@ Detector level already passed at the start of phase B
    pulse then ended on the timeout and the watchdog chose code 16. The model now trips at once
    there.
 
+Model efficiency 2.8 to 3.6 points low
+   The first agreement runs gave the model 69.9%, 83.2% and 61.3% into 6.5 kohm at tt,
+   ss_cold and ff_hot against the transistors' 72.7%, 86.8% and 62.2% (run M3 of the
+   datasheet). The on-time bench took phase A's charge over ``hs_on``, but SW1 conducts a
+   driver delay later and the current keeps rising after ``hs_on`` falls. That tail was booked
+   as overhead energy a pulse, while the model's own phase A, as long as ``hs_on``, delivered
+   it again. Phase A's length and charge are now taken between the crossings of VIN/2 by SW1's
+   gate, and the gaps are 0.16 to 1.04 points (run M4).
+
 Clock-tree dummy loads without parasitics
    The flow's first derated timing failed its own check for drivers without parasitics. The
    eight ``clkload`` cells that the clock-tree step adds drive no net, and in openroad

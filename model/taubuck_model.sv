@@ -17,7 +17,7 @@ module taubuck_model (
     real load_resistance;              // ohm, 0 for none
 
     // PULSE, FROM THE ON-TIME BENCH AT THIS CORNER AND VIN
-    real on_time;                      // s, hs_on high; the ramp follows LX, so it does not move with OUT
+    real on_time;                      // s, SW1 on; the ramp follows LX, so it does not move with OUT
     real r_sw1, r_sw2;                 // ohm
     real detect_current_mid;           // A, inductor current as zc rises on code 16
     real loop_delay;                   // s, zc rise to SW2's gate at VIN/2

@@ -104,26 +104,30 @@ print phase_b_ns
 
 * SECOND PULSE FOR THE MODEL
 * The detector's trip is the last rise of zc in phase B, because zc can still be high from
-* phase A when SW2 closes. Energies run from this pulse's start to the next one's.
+* phase A when SW2 closes. Phase A is SW1's own conduction, between its gate's crossings of
+* VIN/2, since the current still rises for the drivers' delay after hs_on falls. Energies run
+* from this pulse's start to the next one's.
 let half_vin = 0.5*v(vin)[length(time)-1]
+meas tran tg1_on when v(xps.g1)=$&half_vin fall=1 td=$&ta2
+meas tran tg1_off when v(xps.g1)=$&half_vin rise=1 td=$&tg1_on
 meas tran tzc2 when v(zc)=0.5 rise=last from=$&tc2 to=$&tb2
 meas tran tg2 when v(xps.g2)=$&half_vin fall=1 td=$&tc2
 meas tran tdone2 when v(pulse_done)=0.5 rise=1 td=$&tg2
 meas tran tstrobe2 when v(strobe)=0.5 rise=1 td=$&tg2
 meas tran izc2 find i(Vil) at=$&tzc2
 meas tran ioff2 find i(Vil) at=$&tg2
-let mid_a = (ta2 + tc2)/2
+let mid_a = (tg1_on + tg1_off)/2
 let mid_b = (tc2 + tzc2)/2
 meas tran il_a find i(Vil) at=$&mid_a
 meas tran lx_a find v(lx) at=$&mid_a
 meas tran il_b find i(Vil) at=$&mid_b
 meas tran lx_b find v(lx) at=$&mid_b
-meas tran charge_a integ i(Vil) from=$&ta2 to=$&tc2
+meas tran charge_a integ i(Vil) from=$&tg1_on to=$&tg1_off
 let p_vin = -v(vin)*i(Vin)
 let p_vlogic = -v(vlogic)*i(Vlog)
 meas tran e_vin integ p_vin from=$&ta2 to=$&ta3
 meas tran e_vlogic integ p_vlogic from=$&ta2 to=$&ta3
-let model_ton_ns = (tc2 - ta2)*1e9
+let model_ton_ns = (tg1_off - tg1_on)*1e9
 let model_izc_ua = izc2*1e6
 let model_ioff_ua = ioff2*1e6
 let model_loop_ns = (tg2 - tzc2)*1e9
