@@ -134,6 +134,15 @@ Model efficiency 2.8 to 3.6 points low
    it again. Phase A's length and charge are now taken between the crossings of VIN/2 by SW1's
    gate, and the gaps are 0.16 to 1.04 points (run M4).
 
+Model fault voided at one corner
+   In the first CI run with the model (commit 61fb932), the planted on-time fault made the
+   pulse bench fail at ff_hot and 2.0 V. The short on-time left the peak below the detector's
+   level, so ``zc`` never fell in phase B and the measure of its last rise found nothing. The
+   run gave no value, and sign-off does not count a fault as caught when a run errs. The pulse
+   bench now takes the trip at the start of phase B when ``zc`` never reads low there, which is
+   where the model trips for a level above the current. The fault's start-up then reads
+   42,000 us, the record's length, at that corner.
+
 Clock-tree dummy loads without parasitics
    The flow's first derated timing failed its own check for drivers without parasitics. The
    eight ``clkload`` cells that the clock-tree step adds drive no net, and in openroad

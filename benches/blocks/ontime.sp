@@ -110,14 +110,20 @@ print phase_b_ns
 let half_vin = 0.5*v(vin)[length(time)-1]
 meas tran tg1_on when v(xps.g1)=$&half_vin fall=1 td=$&ta2
 meas tran tg1_off when v(xps.g1)=$&half_vin rise=1 td=$&tg1_on
-meas tran tzc2 when v(zc)=0.5 rise=last from=$&tc2 to=$&tb2
 meas tran tg2 when v(xps.g2)=$&half_vin fall=1 td=$&tc2
+* A detector whose level lies above the peak never reads low in phase B, and trips as the
+* phase starts.
+let zc_low = (time ge tc2) * (time le tb2) * (v(zc) lt 0.5)
+let tzc2 = tc2
+if vecmax(zc_low) > 0
+  meas tran tzc2 when v(zc)=0.5 rise=last from=$&tc2 to=$&tb2
+end
 meas tran tdone2 when v(pulse_done)=0.5 rise=1 td=$&tg2
 meas tran tstrobe2 when v(strobe)=0.5 rise=1 td=$&tg2
 meas tran izc2 find i(Vil) at=$&tzc2
 meas tran ioff2 find i(Vil) at=$&tg2
 let mid_a = (tg1_on + tg1_off)/2
-let mid_b = (tc2 + tzc2)/2
+let mid_b = (tc2 + tg2)/2
 meas tran il_a find i(Vil) at=$&mid_a
 meas tran lx_a find v(lx) at=$&mid_a
 meas tran il_b find i(Vil) at=$&mid_b
