@@ -9,9 +9,9 @@ zero-crossing detector, so that SW2 opens at zero inductor current with its loop
 offset included: a polarity latch reads the switch node a few ns after SW2 opens, and a
 successive-approximation search with a majority of five votes a bit sets a 5-bit trim.
 
-Every figure below names the run that made it. Run W is the ``.ci/run`` of the commit that
-carries this datasheet, on a clean clone (README, Simulation cost). Runs named otherwise are
-described where they are used.
+Every figure below names the run that made it. Run W2 is the ``.ci/run`` of commit d161bcd on
+a clean clone with an empty HOME (README, Simulation cost). Later commits change documents
+only. Runs named otherwise are described where they are used.
 
 Block diagram
 -------------
@@ -87,7 +87,7 @@ Electrical characteristics
 --------------------------
 
 The table holds every row of the specification and the project's own rows, with the range of
-the row's figures at each corner in run W. "transistors, core extracted" means the whole
+the row's figures at each corner in run W2. "transistors, core extracted" means the whole
 circuit or a block bench with the detector and the polarity latch as their extracted layouts
 (capacitance only) and every other block as its schematic with estimated wire loads. "model"
 is the real-number model below, with its parameters from block benches at the same corner and
@@ -99,8 +99,8 @@ samples at tt.
 Rows that are not met
 ---------------------
 
-``ontime_peak`` misses at ss_cold and 3.3 V (above 2.4 mA) and at ff_hot and 2.0 V (below
-1.6 mA). The on-time RC follows the kit's rppd and MIM corners (+21% and -19%), and the trip
+``ontime_peak`` misses at ss_cold and 3.3 V (2.43 mA against at most 2.4 mA) and at ff_hot and
+2.0 V (1.59 mA against at least 1.6 mA) in run W2. The on-time RC follows the kit's rppd and MIM corners (+21% and -19%), and the trip
 of the on-time inverter follows VLOGIC. An on-time trip referred to OUT (DR16) is the mend, not
 built. The other items of the pending list (``signoff/pending``) are checks the project added
 and has not built, or figures of its own reviews, listed there with their reasons. Among them,
@@ -113,7 +113,7 @@ Main curves
 
 The curves come from the model with the parameters of the model bench at tt (``make plots``,
 run P: ``signoff sim signoff/taubuck.toml model --corner tt`` and ``python3 -m taubuck.plots``
-on the commit that carries this datasheet).
+on commit 61fb932).
 
 .. figure:: efficiency.png
 
@@ -152,8 +152,7 @@ converter's own noise is an estimate. In regulation the valley follows the compa
 point, so the comparator's input-referred noise appears at OUT in the band. ``.noise`` of the
 comparator with its bias block, held at its trip point by a DC sweep, gives 28.3, 30.9 and
 27.3 uV rms from 200 Hz to 5 kHz at tt, ss_cold and ff_hot (-91.0, -90.2 and -91.3 dBV), with
-VREF through 10 kohm and OUT through 1 kohm (run N: ``make noise`` on commit 7ee1a95 with the
-noise deck added). Up to 1 MHz the input-referred figure grows to 0.21 to 1.46 mV, but the
+VREF through 10 kohm and OUT through 1 kohm (run N: ``make noise`` on commit 95fbb6b). Up to 1 MHz the input-referred figure grows to 0.21 to 1.46 mV, but the
 comparator's gain falls by then (from about 100 dB to 90 dB at 10 kHz at tt), so noise above
 its bandwidth does not move its decisions. The estimate of the in-band output noise is
 therefore about -90 dBV, added to the model's deterministic content and to the noise of VREF,
@@ -182,7 +181,8 @@ calibration are recorded, because the efficiency is taken over whole burst cycle
 first.
 
 Run M3 is ``signoff sim signoff/taubuck.toml model agreement -j 7`` on commit 24b658b, and run
-M4 the same on the commit that took phase A from SW1's gate (design failures, Model and flow).
+M4 the same on the tree of commit 61fb932, which took phase A from SW1's gate (design failures,
+Model and flow).
 In M3 the model read 2.8 to 3.6 points below the transistors, and in M4 0.16 to 1.04 points.
 
 Calibration logic
@@ -190,7 +190,10 @@ Calibration logic
 
 ``cal_ctrl`` is synthesisable SystemVerilog on sg13g2_stdcell. The stock OpenROAD flow
 (``flow/run.py``) places and routes it, and it is then timed with one corner at a time (slow
-1.08 V 125 C and fast 1.32 V -40 C Liberty) with a 5% derate. Its bench around the model
+1.08 V 125 C and fast 1.32 V -40 C Liberty) with a 5% derate. In run W2 it has 321 cells
+besides fillers on a core of 9,859 um2. The worst setup slack (199.6 ns) is that of the 200 ns
+bound on the asynchronous EN, and the worst hold slack is 0.179 ns at the fast corner. The
+flow's parasitics are one nominal extraction, used at both corners. Its bench around the model
 (``benches/logic/cal_ctrl_model_tb.sv``) runs codes across the trim range and beyond both
 ends, split votes, a missing ``pulse_done``, a stopped clock, EN dropped with the clock running
 and stopped, an EN pulse shorter than the bias restart and timeout pulses. The reset test

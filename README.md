@@ -78,8 +78,10 @@ into one device with a multiplier for each of the seven (`taubuck/merge.py`, run
 cost a time point. The limits are the specification's. The corners
 are those of `signoff/corners.toml`.
 
-The figures below come from run T2, the `.ci/run` of commit a8a0c7b on a clean clone with an
-empty HOME, except where the run column names another. Every whole-circuit run completed
+The figures below come from run W2, the `.ci/run` of commit d161bcd on a clean clone with an
+empty HOME, except where the run column names another. Every transistor figure of W2 is the
+same, value for value, as in run T2, the `.ci/run` of a8a0c7b, so the rows below that name T2
+hold for both. Every whole-circuit run completed
 at every corner. Whole-circuit figures use the drawn detector and polarity latch as extracted
 and every other block as its schematic. Rows not met stand in `signoff/pending`.
 
@@ -107,10 +109,22 @@ and every other block as its schematic. Rows not met stand in `signoff/pending`.
 | Phase B of each pulse of that burst (project row phase_b) | at least 150 ns | 243 to 275 ns at tt; 334 to 394 ns at ss_cold; 213 to 228 ns at ff_hot | run T2 |
 | Lowest and highest internal node of the power stage and the sequencer over a pulse | within 150 mV of its rails | -105 to +95 mV at every corner and VIN end | run T2 |
 | Efficiency at typical (stretch) | at least 70% | 72.7% | run T2 |
+| Enable to regulation (VREF - 20 mV after `cal_done`) from 0 V at 92 uA, model (row startup_model) | at most 1 ms | 97.5 to 106 us at tt; 93 to 97 us at ss_cold; 94.5 to 99 us at ff_hot | run W2 |
+| Output content 200 Hz to 5 kHz at 40 and 150 uA, model, noiseless (rows inband and inband_stretch) | at most -50 dBV (stretch -60 dBV) | -139.5 to -99.3 dBV at tt; -151.3 to -120.2 dBV at ss_cold; -158.5 to -129.4 dBV at ff_hot | run W2 |
+| The same, estimate of the comparator's noise from `.noise` | | about -91 dBV (27 to 31 uV rms) | run N, `doc/datasheet.rst` |
+| Model efficiency against the transistors into 6.5 kohm (row model_agreement) | within 4 points | 0.16 points at tt (72.5% and 72.7%); 1.04 at ss_cold (87.9% and 86.8%); 0.60 at ff_hot (62.8% and 62.2%) | run W2 |
+| Inductor current at SW2 turn-off after a start from 0 V at 92 uA, model (project row zcd_current_model) | -90 to +150 uA | +16.0 to +52.3 uA at tt; -12.2 to +10.5 uA at ss_cold; -4.5 to +15.9 uA at ff_hot | run W2 |
+| Failures of the logic bench around the model, 36 cases and 437 checks (row logic_bench) | none | 0, no listed miss | run W2 |
+| Unknown outputs after reset in Icarus, 15 cases (row logic_reset) | none | 0 | run W2 |
+| `cal_ctrl` through the stock OpenROAD flow: route violations, worst setup and hold slack at slow and fast corners with a 5% derate (rows flow_routing, flow_setup, flow_hold) | 0, at least 0, at least 0 | 0; 199.63 ns (the 200 ns bound on EN, slow corner); 0.179 ns (fast corner); 321 cells, core 9,859 um2 | run W2 |
 | Polarity latch, strobe to decided `late` for a 0.3 V swing (row decision of `signoff/polarity_latch.toml`) | at most 10 ns | 4.64 ns at tt, 8.24 ns at ss_cold, 3.27 ns at ff_hot | extracted layout, `signoff run signoff/polarity_latch.toml` |
 | Detector threshold at code 0 and code 31 (rows trim_low and trim_high of `signoff/zcd.toml`) | at most -11 mV and at least +4.5 mV | -13.1 and +6.4 mV at tt, -14.0 and +5.4 mV at ss_cold, -13.4 and +7.8 mV at ff_hot | extracted layout, run T2 and run U |
 
-Run T2 ended SIGNOFF PASS for polarity_latch and zcd and SIGNOFF OPEN for taubuck. Run T, the
+Runs T2 and W2 ended SIGNOFF PASS for polarity_latch and zcd and SIGNOFF OPEN for taubuck,
+where `ontime_peak` is the one row open. In W2 the three planted faults of taubuck were caught.
+Run W, the `.ci/run` of 61fb932, gave the same rows but failed its fault check: the on-time
+fault's pulse bench could not measure at ff_hot and 2.0 V (design failures, Model and flow),
+which d161bcd mends. Run T, the
 `.ci/run` of 5bd38cf before the blanking was lengthened, differed from these figures in
 `ontime_peak`, where a pulse cut short at the blanking peaked at 2.35 mA at ff_hot and 3.3 V
 (DR44), by up to 4 mV in the highest internal node, and by up to 0.7 uA in the currents at SW2
@@ -178,12 +192,21 @@ time points, and how many fall inside each pulse and in each quiet microsecond.
 | T2, latch_flip, 12 runs | 12 us of pulses | 21,859 to 23,909 | 12 | | | 1.5 to 2.1 |
 | T2, en_drop, 9 runs, and por, 3 runs | | 13,503 to 18,518 | | | | 1.1 to 1.9 |
 | T2, ontime and pulse_rails, 12 runs | | 4,244 to 8,668 | | | | 0.3 to 1.0 |
+| W2, model bench, 18 runs: on-time, detector, comparator and bias benches, then the model over 42 ms (d161bcd) | 6.2 us of pulses, then 42 ms of model | 6,396 to 8,668 (on-time bench) | 3 | | | 0.40 to 0.57 in the on-time bench; the other benches and the model take seconds |
+| W2, agreement bench, 3 runs: the same block benches, the model over 5 ms and the regulation deck into 6.5 kohm | 63.7 to 81.9 us | 67,382 to 68,069 | 22 to 29 | 1,079 to 1,121 | 546 to 564 | 4.92 to 5.11 in the transistor run, 0.42 to 0.54 in the on-time bench |
+| W2, logic bench and reset test in Icarus, and the OpenROAD flow of `cal_ctrl` | | | | | | under 0.1 for the logic; the flow 1.2 CPU minutes, 1.1 minutes of wall time |
+| W2, the whole `.ci/run` of d161bcd on a clean clone | | | | | | exit 0; 278 CPU minutes of ngspice over 94 runs, none over 18.4 (the idle run), and 46.1 minutes of wall time on 8 cores (13:52:06 to 14:38:14); sign-off's spec check of taubuck 2,495 s |
 | T2, the whole `.ci/run` of a8a0c7b on a clean clone | | | | | | exit 0; 356 CPU minutes over 76 runs, none over 24.0 (the idle run), and 57.6 minutes of wall time on 8 cores (09:15:20 to 10:12:54) |
 | T, the whole `.ci/run` of 5bd38cf on a clean clone | | | | | | exit 0; 337 CPU minutes over 76 runs, none over 25.5, and about 58.5 minutes of wall time on 8 cores (08:03:42 to about 09:02) |
 | C, ontime at tt, 2.0 and 3.3 V, the detector as Magic extracts it, merged, and as its schematic (5bd38cf) | | 7,284 to 7,764 | 3 | | | 0.96 to 0.98 extracted; 0.48 to 0.60 merged; 0.43 to 0.63 schematic |
 | `make` on a clean clone of 70182e7: seven tt regulation runs | 60.3 to 100.4 us | 65,052 to 81,165 | 22 to 36 | 999 to 1,126 | 534 to 572 | 5.6 to 6.7; exit 0 after 405 s of wall time, beside one other run |
 
-Runs T and T2 are `.ci/run` on clean clones, each alone on the 8 cores. They are the first
+Run W2 is `.ci/run` on a clean clone, alone on the 8 cores. It adds the model, agreement,
+logic and flow benches and the model's planted fault to the runs of T2, whose time points it
+repeats exactly, yet its ngspice runs took 278 CPU minutes against T2's 356 by the same count
+(`python3 -m taubuck.cost`). We did not find the cause of that difference in CPU time a point.
+The CPU time of the Icarus and OpenROAD runs is not in the 278 minutes. Runs T and T2 are
+`.ci/run` on clean clones, each alone on the 8 cores. They are the first
 CI runs with the drawn detector, whose wiring (676 fF) and 330 coupling capacitors raise the
 cost of a time point. Merged units keep its device count at the schematic's (run C, six
 simulations at once on the 8 cores), but a startup run now takes up to 12.7 CPU minutes, over
