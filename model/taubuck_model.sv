@@ -69,6 +69,8 @@ module taubuck_model (
     real ready_at, done_at, strobe_at, comparator_at;   // s, pending events, -1 for none
     logic strobe_value, comparator_value;
     real switch_off_current;           // A at the last SW2 opening
+    real bias_at;                      // s, bias_ok due, -1 for none
+    logic en_seen = 1'b0;
 
     cal_ctrl logic_core (
         .clk(clk), .en(en), .bias_ok(bias_ok), .cmp_low(cmp_low), .late(late),
@@ -300,10 +302,9 @@ module taubuck_model (
         ready_at = -1.0; done_at = -1.0; strobe_at = -1.0; comparator_at = -1.0;
         step = 0;
         cal_pulse_seen = 1'b0;
+        bias_at = -1.0;
     end
 
-    real bias_at;
-    always @(posedge en) bias_at = $realtime * 1e-9 + bias_delay;
 
     always begin : kernel
         real now, next, delay;
@@ -312,6 +313,8 @@ module taubuck_model (
         advance();
 
         // bias
+        if (en && !en_seen) bias_at = now + bias_delay;
+        en_seen = en;
         if (!en) begin
             bias_ok = 1'b0;
             bias_at = -1.0;
