@@ -10,7 +10,8 @@ offset included: a polarity latch reads the switch node a few ns after SW2 opens
 successive-approximation search with a majority of five votes a bit sets a 5-bit trim.
 
 Every figure below names the run that made it. Run W2 is the ``.ci/run`` of commit d161bcd on
-a clean clone with an empty HOME (README, Simulation cost). Later commits change documents
+a clean clone with an empty HOME (README, Simulation cost). Run W3, the same on commit
+071d5fb, gave every figure of W2 again, value for value, and later commits change documents
 only. Runs named otherwise are described where they are used.
 
 Block diagram

@@ -79,7 +79,8 @@ cost a time point. The limits are the specification's. The corners
 are those of `signoff/corners.toml`.
 
 The figures below come from run W2, the `.ci/run` of commit d161bcd on a clean clone with an
-empty HOME, except where the run column names another. Every transistor figure of W2 is the
+empty HOME, except where the run column names another. Run W3, the `.ci/run` of 071d5fb,
+gave every figure of W2 again, value for value. Every transistor figure of W2 is the
 same, value for value, as in run T2, the `.ci/run` of a8a0c7b, so the rows below that name T2
 hold for both. Every whole-circuit run completed
 at every corner. Whole-circuit figures use the drawn detector and polarity latch as extracted
@@ -196,6 +197,7 @@ time points, and how many fall inside each pulse and in each quiet microsecond.
 | W2, agreement bench, 3 runs: the same block benches, the model over 5 ms and the regulation deck into 6.5 kohm | 63.7 to 81.9 us | 67,382 to 68,069 | 22 to 29 | 1,079 to 1,121 | 546 to 564 | 4.92 to 5.11 in the transistor run, 0.42 to 0.54 in the on-time bench |
 | W2, logic bench and reset test in Icarus, and the OpenROAD flow of `cal_ctrl` | | | | | | under 0.1 for the logic; the flow 1.2 CPU minutes, 1.1 minutes of wall time |
 | W2, the whole `.ci/run` of d161bcd on a clean clone | | | | | | exit 0; 278 CPU minutes of ngspice over 94 runs, none over 18.4 (the idle run), and 46.1 minutes of wall time on 8 cores (13:52:06 to 14:38:14); sign-off's spec check of taubuck 2,495 s |
+| W3, the whole `.ci/run` of 071d5fb on a clean clone (the model's bias restart moved into its event loop) | | | | | | exit 0; every figure as in W2, value for value; 343 CPU minutes of ngspice over 94 runs, none over 27.5 (the idle run), and 60.2 minutes of wall time on 8 cores (15:12:06 to 16:12:18); spec check 3,262 s |
 | T2, the whole `.ci/run` of a8a0c7b on a clean clone | | | | | | exit 0; 356 CPU minutes over 76 runs, none over 24.0 (the idle run), and 57.6 minutes of wall time on 8 cores (09:15:20 to 10:12:54) |
 | T, the whole `.ci/run` of 5bd38cf on a clean clone | | | | | | exit 0; 337 CPU minutes over 76 runs, none over 25.5, and about 58.5 minutes of wall time on 8 cores (08:03:42 to about 09:02) |
 | C, ontime at tt, 2.0 and 3.3 V, the detector as Magic extracts it, merged, and as its schematic (5bd38cf) | | 7,284 to 7,764 | 3 | | | 0.96 to 0.98 extracted; 0.48 to 0.60 merged; 0.43 to 0.63 schematic |
