@@ -21,6 +21,10 @@ STARTUP_PRECHARGE = 0.5   # V, the output at enable that the calibration time is
 LOW_PRECHARGE = 0.3       # V, a partly discharged output (DR6)
 RESTART_PRECHARGE = 0.6   # V, enabled again while in regulation (DR11)
 LATCH_READ = 200e-9       # s after an SW2 opening at which the latch's decision is read, inside the deck's record of the last pulse
+STEP_NOISE = 1e-6        # A, least move of the step source that counts as a load step
+STEP_SETTLE = 1.5e-6     # s, a step's 1 us edge is over by then
+STEP_LEVELS = 2          # to the high load, then to the low one
+STEP_BURSTS = 2          # bursts recorded at each load level
 BALANCE_LEAD = 1e-6       # s, OUT is read this long before a no-load burst
 BALANCE_SETTLE = 5e-6     # s, after the last pulse of the burst
 BALANCE_QUIET = 20e-6     # s, shortest quiet stretch that gives the drain
@@ -46,25 +50,74 @@ def emit(name, values):
 
 
 def regulation(waves):
+    """Valleys, ripple, detector current and efficiency over the bursts into the resistor after
+    the first one, which still carries the calibration's own pulses. With load steps, the valleys
+    of the bursts at each later level, the first after each step included."""
     time = waves["time"]
     _, t_done, starts, sw2_off = events(waves)
+    steps = step_edges(time, waves["istep"])
+    resistor_end = steps[0] if steps.size else np.inf
     burst_starts = measure.bursts(starts, BURST_GAP)
-    after_done = burst_starts[burst_starts > t_done]
+    before_steps = burst_starts[burst_starts < resistor_end]
+    after_done = before_steps[before_steps > t_done]
     if after_done.size < 3:
-        raise measure.MeasureError(f"only {after_done.size} bursts after calibration; three are needed")
-    # the first burst after calibration still carries the calibration's own pulses
+        raise measure.MeasureError(f"only {after_done.size} bursts into the resistor after calibration; three are needed")
     steady = after_done[1]
-    spans = measure.cycles(burst_starts, steady)
+    spans = measure.cycles(before_steps, steady)
     vref = np.mean(waves["vref"])
 
-    emit("valley_error_mv", 1e3 * (measure.valleys(time, waves["out"], burst_starts, steady) - vref))
+    emit("valley_error_mv", 1e3 * (measure.valleys(time, waves["out"], before_steps, steady) - vref))
     emit("ripple_mv", 1e3 * measure.ripple(time, waves["out"], spans))
-    emit("izcd_ua", 1e6 * measure.current_at(time, waves["il"], sw2_off[sw2_off > t_done]))
+    turned_off = sw2_off[(sw2_off > t_done) & (sw2_off < resistor_end)]
+    emit("izcd_ua", 1e6 * measure.current_at(time, waves["il"], turned_off))
     emit("efficiency_pct", measure.efficiency(time, waves["pin"], waves["pout"], spans,
                                               waves["out"], OUTPUT_CAPACITANCE))
     emit("shoot_through_ns", 1e9 * measure.overlap(time, waves["vin"] - waves["sw1g"] > SWITCH_ON,
                                                    waves["sw2g"] > SWITCH_ON))
     emit("bursts", len(spans))
+    if steps.size:
+        if steps.size != STEP_LEVELS:
+            raise measure.MeasureError(f"{steps.size} load steps where {STEP_LEVELS} are needed; "
+                                       f"the run ends at {1e6 * time[-1]:.1f} us")
+        step_valleys(time, waves, burst_starts, steps, vref)
+
+
+def step_edges(time, istep):
+    """Time at which each load step starts: the step source moving by more than STEP_NOISE from
+    the level that it held. A level is read STEP_SETTLE after its step starts."""
+    edges = []
+    level = istep[0]
+    index = 0
+    while True:
+        moved = np.nonzero(np.abs(istep[index:] - level) > STEP_NOISE)[0]
+        if moved.size == 0:
+            return np.array(edges)
+        index += moved[0]
+        edges.append(time[max(index - 1, 0)])
+        settled = np.nonzero(time > edges[-1] + STEP_SETTLE)[0]
+        if settled.size == 0:
+            raise measure.MeasureError(f"the load step at {1e6 * edges[-1]:.1f} us does not settle before the run ends")
+        index = settled[0]
+        level = istep[index]
+
+
+def step_valleys(time, waves, burst_starts, steps, vref):
+    """Valleys of the bursts at each load level, each level from its step to the next, and the
+    worst of them with its sign."""
+    ends = np.append(steps[1:], time[-1])
+    worst = []
+    for number, (step, end) in enumerate(zip(steps, ends), start=1):
+        level_starts = burst_starts[(burst_starts > step) & (burst_starts < end)]
+        if level_starts.size < STEP_BURSTS:
+            raise measure.MeasureError(f"{level_starts.size} bursts after load step {number} at "
+                                       f"{1e6 * step:.1f} us; {STEP_BURSTS} are needed")
+        errors = 1e3 * (measure.valleys(time, waves["out"], level_starts, step, not_before=step) - vref)
+        load = measure.interpolate(time, waves["pout"] / waves["out"], level_starts[0])
+        emit(f"step{number}_load_ua", 1e6 * load)
+        emit(f"step{number}_valley_error_mv", errors)
+        worst.append(errors[np.argmax(np.abs(errors))])
+    worst = np.array(worst)
+    emit("valley_steps_error_mv", worst[np.argmax(np.abs(worst))])
 
 
 def check_precharge(waves, precharge):
@@ -74,11 +127,10 @@ def check_precharge(waves, precharge):
 
 
 def startup(waves, precharge=STARTUP_PRECHARGE):
-    """Valleys are those of the comparator-led bursts once OUT has first come back to VREF after
-    calibration, since OUT is still rising from calibration before that."""
+    """Calibration time and code, and the detector current of the first pulses after it."""
     time = waves["time"]
     check_precharge(waves, precharge)
-    t_enable, t_done, starts, sw2_off = events(waves)
+    t_enable, t_done, _, sw2_off = events(waves)
     emit("calibrated_us", 1e6 * (t_done - t_enable))
     bits = [waves[f"trim{bit}"][-1] > LOGIC_THRESHOLD for bit in range(5)]
     emit("trim_code", sum(int(value) << bit for bit, value in enumerate(bits)))
@@ -86,21 +138,6 @@ def startup(waves, precharge=STARTUP_PRECHARGE):
     if after.size == 0:
         raise measure.MeasureError("no pulse after calibration")
     emit("izcd_ua", 1e6 * measure.current_at(time, waves["il"], after))
-    vref = np.mean(waves["vref"])
-    # calibration can end with OUT already above VREF, which counts as reached
-    if measure.interpolate(time, waves["out"], t_done) >= vref:
-        reached = t_done
-    else:
-        settled = time > t_done
-        rises = measure.crossings(time[settled], waves["out"][settled], vref, "rise")
-        if rises.size == 0:
-            raise measure.MeasureError(f"OUT does not reach VREF after calibration; the run ends at {1e6 * time[-1]:.1f} us")
-        reached = rises[0]
-    burst_starts = measure.bursts(starts, BURST_GAP)
-    led = burst_starts[burst_starts > reached]
-    if led.size == 0:
-        raise measure.MeasureError("no comparator-led burst after OUT has reached VREF")
-    emit("valley_error_mv", 1e3 * (measure.valleys(time, waves["out"], led, reached, not_before=reached) - vref))
 
 
 def load_off(waves):
@@ -282,8 +319,8 @@ BENCHES = {"regulation": regulation, "startup": startup, "idle": idle, "en_drop"
            "low_precharge": low_precharge, "restart": restart, "detector_stuck": detector_stuck,
            "por": por, "latch_flip": latch_flip}
 REQUIRED = {
-    "regulation": ("out", "vref", "vin", "pin", "pout", "il", "hs", "sw1g", "sw2g", "en", "done"),
-    "startup": ("out", "vref", "vin", "il", "hs", "sw2g", "en", "done",
+    "regulation": ("out", "vref", "vin", "pin", "pout", "il", "hs", "sw1g", "sw2g", "en", "done", "istep"),
+    "startup": ("out", "vin", "il", "hs", "sw2g", "en", "done",
                 "trim0", "trim1", "trim2", "trim3", "trim4"),
     "idle": ("out", "iin", "iload", "hs", "sw2g", "vin", "en", "done"),
     "en_drop": ("out", "vin", "en", "sw1g", "sw2g"),

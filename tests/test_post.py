@@ -7,18 +7,19 @@ PERIOD = 20e-6
 PULSE_GAP = 1e-6
 
 
-def converter(path, izcd=50e-6, efficiency=0.7, overlap=0, precharge=0.59):
+def converter(path, izcd=50e-6, efficiency=0.7, overlap=0, precharge=0.59, end=125e-6, steps=(), dips=None):
     """A run with known figures: enable at 1 us, calibration done at 15 us, then bursts of
     three pulses every 20 us, each step 10 mV, the output drooping 30 mV between bursts.
-    OUT holds its precharge for the first microsecond."""
-    time = np.arange(0, 125e-6, 2e-9)
+    OUT holds its precharge for the first microsecond. steps are (time, current) of the load
+    step source, each with a 1 us edge; dips maps a burst's start to a change of its valley (V)."""
+    time = np.arange(0, end, 2e-9)
     en = np.where(time > 1e-6, 1.2, 0.0)
     done = np.where(time > 15e-6, 1.2, 0.0)
     hs = np.zeros_like(time)
     sw2g = np.zeros_like(time)
     il = np.zeros_like(time)
     out = np.full_like(time, 0.59)
-    for burst in np.arange(20e-6, 125e-6, PERIOD):
+    for burst in np.arange(20e-6, end, PERIOD):
         for pulse in range(3):
             start = burst + pulse * PULSE_GAP
             on = (time >= start) & (time < start + 100e-9)
@@ -32,12 +33,19 @@ def converter(path, izcd=50e-6, efficiency=0.7, overlap=0, precharge=0.59):
         rise = np.clip((time - burst) / (3 * PULSE_GAP), 0, 1)
         fall = np.clip((time - burst - 3 * PULSE_GAP) / (PERIOD - 3 * PULSE_GAP), 0, 1)
         out = np.where(droop & (time < burst + PERIOD), 0.59 + 0.03 * rise - 0.03 * fall, out)
+    for burst, change in (dips or {}).items():
+        out = np.where((time > burst - 2.1e-6) & (time < burst + 0.6e-6), out + change, out)
     out = np.where(time < 1e-6, precharge, out)
+    istep = np.zeros_like(time)
+    level = 0.0
+    for start, current in steps:
+        istep = np.where(time >= start, level + (current - level) * np.clip((time - start) / 1e-6, 0, 1), istep)
+        level = current
     columns = {
         "time": time, "out": out, "vref": np.full_like(time, 0.6), "vin": np.full_like(time, 3.0),
         "pin": np.full_like(time, 1e-4), "pout": np.full_like(time, efficiency * 1e-4),
         "il": il, "hs": hs, "sw1g": np.where(hs > 0.6, 0.0, 3.0) if overlap == 0 else np.zeros_like(time), "sw2g": sw2g, "en": en, "done": done,
-        "trim0": np.full_like(time, 1.2), "trim1": np.zeros_like(time), "trim2": np.zeros_like(time),
+        "istep": istep, "trim0": np.full_like(time, 1.2), "trim1": np.zeros_like(time), "trim2": np.zeros_like(time),
         "trim3": np.full_like(time, 1.2), "trim4": np.zeros_like(time),
     }
     names = list(columns)
@@ -78,10 +86,64 @@ def test_regulation_izcd_sign(tmp_path, capsys):
 
 
 def test_startup_figures(tmp_path, capsys):
-    assert post.main(["post", "startup", str(converter(tmp_path / "w.txt", precharge=0.5))]) == 0
+    assert post.main(["post", "startup", str(converter(tmp_path / "w.txt", precharge=0.5, izcd=-30e-6))]) == 0
     found = figures(capsys)
     assert found["calibrated_us"] == pytest.approx([14.0], abs=0.01)
     assert found["trim_code"] == [9.0]
+    assert found["izcd_ua"] == pytest.approx([-30.0] * 18, abs=1.0)
+    assert "valley_error_mv" not in found
+
+
+def test_startup_without_a_pulse_after_calibration_fails(tmp_path, capsys):
+    path = rewrite(converter(tmp_path / "w.txt", precharge=0.5), end=19e-6)
+    assert post.main(["post", "startup", str(path)]) == 1
+    assert "no pulse after calibration" in capsys.readouterr().err
+
+
+# LOAD STEPS
+# Bursts every 20 us from 20 us; the resistor's bursts are those at 20, 40 and 60 us, the first
+# level's at 80 and 100 us, and the second level's at 120, 140 and 160 us.
+STEPS = ((65e-6, 58e-6), (105e-6, -52e-6))
+
+
+def stepped(path, dips=None, steps=STEPS, end=165e-6):
+    return converter(path, end=end, steps=steps, dips=dips)
+
+
+def test_load_steps_leave_the_resistor_figures(tmp_path, capsys):
+    assert post.main(["post", "regulation", str(stepped(tmp_path / "w.txt", dips={40e-6: -0.02}))]) == 0
+    found = figures(capsys)
+    # the resistor's valleys are those of 40 and 60 us, the steps' are not among them
+    assert found["valley_error_mv"] == pytest.approx([-30.0, -10.0], abs=0.1)
+    assert found["ripple_mv"] == pytest.approx([50.0], abs=0.2)
+    assert len(found["izcd_ua"]) == 3 * 3
+    assert found["bursts"] == [1.0]
+    assert found["step1_valley_error_mv"] == pytest.approx([-10.0, -10.0], abs=0.1)
+    assert found["step2_valley_error_mv"] == pytest.approx([-10.0] * 3, abs=0.1)
+    assert found["valley_steps_error_mv"] == pytest.approx([-10.0], abs=0.1)
+
+
+@pytest.mark.parametrize("dips, worst", [
+    ({80e-6: -0.004, 140e-6: 0.026}, 16.0),
+    ({80e-6: 0.026, 140e-6: -0.004}, 16.0),
+    ({100e-6: -0.006, 160e-6: -0.003}, -16.0),
+    ({100e-6: -0.003, 160e-6: -0.006}, -16.0),
+])
+def test_load_steps_worst_valley_keeps_its_sign(tmp_path, capsys, dips, worst):
+    assert post.main(["post", "regulation", str(stepped(tmp_path / "w.txt", dips=dips))]) == 0
+    assert figures(capsys)["valley_steps_error_mv"] == pytest.approx([worst], abs=0.1)
+
+
+def test_load_step_level_with_one_burst_fails(tmp_path, capsys):
+    path = stepped(tmp_path / "w.txt", end=125e-6)
+    assert post.main(["post", "regulation", str(path)]) == 1
+    assert "1 bursts after load step 2" in capsys.readouterr().err
+
+
+def test_single_load_step_fails(tmp_path, capsys):
+    path = stepped(tmp_path / "w.txt", steps=STEPS[:1])
+    assert post.main(["post", "regulation", str(path)]) == 1
+    assert "1 load steps where 2 are needed" in capsys.readouterr().err
 
 
 def test_garbled_waveform_exits_non_zero(tmp_path, capsys):
@@ -114,53 +176,7 @@ def rewrite(path, end=None, iin=None):
 def test_run_with_too_few_bursts_fails(tmp_path, capsys):
     path = rewrite(converter(tmp_path / "w.txt"), end=50e-6)
     assert post.main(["post", "regulation", str(path)]) == 1
-    assert "bursts after calibration" in capsys.readouterr().err
-
-
-def test_startup_valley_waits_for_vref(tmp_path, capsys):
-    # OUT rises from 0.55 V after calibration and reaches VREF at 28 us, then regulates with
-    # valleys 4 mV under VREF; the lowest OUT after calibration is 50 mV under
-    path = converter(tmp_path / "w.txt")
-    data = np.loadtxt(path, skiprows=1)
-    names = path.read_text().splitlines()[0].split()
-    time = data[:, 0]
-    ramp = 0.55 + 0.05 * np.clip((time - 15e-6) / 13e-6, 0, None)
-    cycle = ((time - 40e-6) % PERIOD) / PERIOD
-    regulated = np.where(cycle < 0.15, 0.596 + 0.2 * cycle, 0.626 - 0.03 * (cycle - 0.15) / 0.85)
-    out = np.where(time < 15e-6, 0.5, np.where(time < 32e-6, np.minimum(ramp, 0.61), np.where(time < 40e-6, 0.61 - 1.75e3 * (time - 32e-6), regulated)))
-    data[:, names.index("out")] = out
-    np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.9e")
-    assert post.main(["post", "startup", str(path)]) == 0
-    valleys = figures(capsys)["valley_error_mv"]
-    assert len(valleys) == 5
-    assert valleys == pytest.approx([-4.0] * 5, abs=0.3)
-
-
-def test_startup_with_out_above_vref_at_calibration_end(tmp_path, capsys):
-    # calibration ends at 15 us with OUT 10 mV above VREF; OUT falls to the first burst at
-    # 20 us, 4 mV under VREF, and the record ends 3 us later, as the deck stops it
-    path = converter(tmp_path / "w.txt", precharge=0.5)
-    data = np.loadtxt(path, skiprows=1)
-    names = path.read_text().splitlines()[0].split()
-    time = data[:, 0]
-    falling = 0.61 - 0.014 * (time - 10e-6) / 10e-6
-    rising = 0.596 + 0.03 * np.clip((time - 20e-6) / 3e-6, 0, 1)
-    out = np.where(time < 1e-6, 0.5, np.where(time < 10e-6, 0.61, np.where(time < 20e-6, falling, rising)))
-    data[:, names.index("out")] = out
-    keep = time < 23e-6
-    np.savetxt(path, data[keep], header=" ".join(names), comments="", fmt="%.9e")
-    assert post.main(["post", "startup", str(path)]) == 0
-    assert figures(capsys)["valley_error_mv"] == pytest.approx([-4.0], abs=0.3)
-
-
-def test_startup_without_return_to_vref_fails(tmp_path, capsys):
-    path = converter(tmp_path / "w.txt")
-    data = np.loadtxt(path, skiprows=1)
-    names = path.read_text().splitlines()[0].split()
-    data[:, names.index("out")] = np.where(data[:, 0] < 1e-6, 0.5, 0.55)
-    np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.9e")
-    assert post.main(["post", "startup", str(path)]) == 1
-    assert "OUT does not reach VREF" in capsys.readouterr().err
+    assert "2 bursts into the resistor after calibration" in capsys.readouterr().err
 
 
 def test_run_that_ends_before_calibration_fails(tmp_path, capsys):
