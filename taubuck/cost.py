@@ -1,7 +1,7 @@
-"""CPU time and time points of the runs that a sign-off or sim command left behind.
+"""Time points and wall time of the runs that sign-off or sim commands left behind.
 
-Usage: python3 -m taubuck.cost FOLDER
-FOLDER is the spec folder of a run (build/signoff/NAME/spec or build/signoff/NAME.sim.BENCH/spec).
+Usage: python3 -m taubuck.cost FOLDER [FOLDER ...]
+Each FOLDER is the spec folder of a run (build/signoff/NAME/spec or build/signoff/NAME.sim.BENCH/spec).
 Points are split between pulses and quiet time where the run's waveform table has the hs column.
 """
 
@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from taubuck import measure
-from taubuck.waveform import WaveformError, load
+from taubuck.waveform import WaveformError, header, load
 
 ANALYSIS = re.compile(r"^Transient analysis time = ([0-9.eE+-]+)", re.M)
 POINTS = re.compile(r"^Transient timepoints = ([0-9]+)", re.M)
@@ -39,15 +39,18 @@ def split(time, hs):
 
 
 def describe(folder):
-    """One row of figures for a run folder, or None when its log holds no transient."""
+    """One row of figures for a run folder. Points and wall time are None where the log holds no transient."""
     text = (folder / "run.log").read_text(errors="replace")
-    cpu = sum(float(value) for value in ANALYSIS.findall(text))
-    attempts = sum(int(value) for value in POINTS.findall(text))
-    row = {"cpu_min": cpu / 60, "points": attempts}
-    try:
-        waves = load(folder / "waves.txt", ("hs",))
-    except WaveformError:
+    points = POINTS.findall(text)
+    seconds = ANALYSIS.findall(text)
+    row = {"points": sum(int(value) for value in points) if points else None,
+           "wall_min": sum(float(value) for value in seconds) / 60 if seconds else None}
+
+    # only a whole-circuit table has hs, and one that has it must load
+    waves_path = folder / "waves.txt"
+    if not waves_path.is_file() or "hs" not in header(waves_path)[1]:
         return row
+    waves = load(waves_path, ("hs",))
     time = waves["time"]
     in_pulses, pulses, outside, quiet = split(time, waves["hs"])
     row |= {"us": 1e6 * time[-1], "pulses": pulses,
@@ -56,23 +59,69 @@ def describe(folder):
     return row
 
 
+def total(rows):
+    """The figures of the total line, from (name, row) pairs."""
+    timed = [(row["points"], name) for name, row in rows if row["points"] is not None]
+    largest = max(timed, key=lambda pair: pair[0], default=None)
+    return {"runs": len(rows),
+            "points": sum(points for points, _ in timed),
+            "largest": largest,
+            "whole_circuit": sum(row["points"] for _, row in rows if "us" in row and row["points"] is not None),
+            "without_transient": len(rows) - len(timed)}
+
+
+def runs_below(base):
+    """The run.log files of a deck's runs, and of block runs inside a command bench's run."""
+    return sorted(base.glob("*/*/run.log")) + sorted(base.glob("*/*/*/run.log"))
+
+
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) < 2:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    # a deck's run, or a block run inside a command bench's run
-    base = Path(argv[1])
-    logs = sorted(base.glob("*/*/run.log")) + sorted(base.glob("*/*/*/run.log"))
-    if not logs:
-        print(f"no run.log below {argv[1]}", file=sys.stderr)
+
+    # FIND RUNS
+    logs, empty = [], []
+    for folder in argv[1:]:
+        base = Path(folder)
+        found = runs_below(base)
+        if not found:
+            empty.append(folder)
+        configuration = base.resolve().parent.name
+        logs += [(f"{configuration}/{log.parent.relative_to(base)}", log) for log in found]
+    for folder in empty:
+        print(f"cost: no run.log below {folder}", file=sys.stderr)
+    if empty:
         return 1
-    print(f"{'run':44s} {'CPU min':>8s} {'points':>8s} {'us':>6s} {'pulses':>6s} {'a pulse':>8s} {'a quiet us':>10s}")
-    for log in logs:
-        row = describe(log.parent)
-        run = str(log.parent.relative_to(base))
-        extra = (f"{row['us']:6.1f} {row['pulses']:6d} {row['per_pulse']:8.0f} {row['per_quiet_us']:10.0f}"
+
+    # MEASURE
+    rows = []
+    for name, log in logs:
+        try:
+            rows.append((name, describe(log.parent)))
+        except WaveformError as error:
+            print(f"cost: {name}: {error}", file=sys.stderr)
+            return 1
+
+    # REPORT
+    # ngspice's transient analysis time is elapsed time, not CPU time, and it doubles on a busy
+    # machine, so cost is judged by points and the time is only shown as wall minutes.
+    width = max(len("run"), *(len(name) for name, _ in rows))
+    print(f"{'run':{width}s} {'points':>9s} {'wall min':>8s} {'us':>6s} {'pulses':>6s} {'a pulse':>8s} {'a quiet us':>10s}")
+    for name, row in rows:
+        points = f"{row['points']:9d}" if row["points"] is not None else f"{'-':>9s}"
+        wall = f"{row['wall_min']:8.2f}" if row["wall_min"] is not None else f"{'-':>8s}"
+        waves = (f"{row['us']:6.1f} {row['pulses']:6d} {row['per_pulse']:8.0f} {row['per_quiet_us']:10.0f}"
                  if "us" in row else f"{'-':>6s} {'-':>6s} {'-':>8s} {'-':>10s}")
-        print(f"{run:44s} {row['cpu_min']:8.2f} {row['points']:8d} {extra}")
+        print(f"{name:{width}s} {points} {wall} {waves}")
+
+    figures = total(rows)
+    largest = f"{figures['largest'][0]} ({figures['largest'][1]})" if figures["largest"] else "-"
+    runs = f"{figures['runs']} run" + "s" * (figures["runs"] != 1)
+    line = f"total: {runs}, {figures['points']} points, largest {largest}, whole circuit {figures['whole_circuit']} points"
+    if figures["without_transient"]:
+        line += f", {figures['without_transient']} without a transient"
+    print(line)
     return 0
 
 

@@ -6,6 +6,7 @@ gives that run, and OUTPUT the reStructuredText table that doc/datasheet.rst inc
 """
 
 import csv
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -22,6 +23,11 @@ SOURCES = {
     "flow": "routed netlist",
 }
 TRANSISTORS = "transistors, core extracted"
+COLUMNS = ("row", "where", "value")
+
+
+class DatasheetError(Exception):
+    """A values table with a missing column, a row without a corner or a value that is not a number."""
 
 
 def rows():
@@ -51,13 +57,24 @@ def span(values):
 def read_values(path):
     values = {}
     with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+        records = csv.DictReader(handle)
+        missing = [name for name in COLUMNS if name not in (records.fieldnames or [])]
+        if missing:
+            raise DatasheetError(f"{path}: no column {', '.join(missing)}")
+        for record in records:
+            place = f"{path}:{records.line_num}: row {record['row']}"
+            # a statistic's place reads "tt, mean of 8 samples"
+            where = (record["where"] or "").replace(",", " ").split()
+            if not where:
+                raise DatasheetError(f"{place} names no corner")
+            text = (record["value"] or "").strip()
             try:
-                value = float(record["value"])
+                value = float(text)
             except ValueError:
-                continue
-            values.setdefault((record["row"], corner), []).append(value)
+                value = math.nan
+            if not math.isfinite(value):
+                raise DatasheetError(f"{place} at {' '.join(where)} has the value {text!r}, which is not a finite number")
+            values.setdefault((record["row"], where[0]), []).append(value)
     return values
 
 
@@ -99,7 +116,12 @@ def main(argv):
     if not Path(values_path).is_file():
         print(f"datasheet: no {values_path}", file=sys.stderr)
         return 1
-    Path(output).write_text(table(read_values(values_path), run))
+    try:
+        values = read_values(values_path)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    Path(output).write_text(table(values, run))
     return 0
 
 

@@ -8,9 +8,17 @@ RAIL = 1.2
 VIN = 3.0
 
 
-def flip_run(path, currents, flip, strobe_delay=4e-9, strobes=True, reads=None, extra_strobe=None):
+# strobe delay and width after each opening (s), repeated as needed: the least delay comes first,
+# the greatest last, and the least width last
+DELAYS = [3e-9, 6e-9, 4e-9, 8e-9, 5e-9, 7e-9, 4e-9, 6e-9, 5e-9, 7e-9, 9e-9]
+WIDTHS = [30e-9, 22e-9, 26e-9, 18e-9, 24e-9, 20e-9, 28e-9, 25e-9, 21e-9, 27e-9, 12e-9]
+
+
+def flip_run(path, currents, flip, delays=DELAYS, widths=WIDTHS, strobes=True, reads=None, extra_strobe=None):
     """One SW2 opening a microsecond at each given current (A). The latch reads late, and holds
     it until the next strobe, wherever the current is below the flip point, or as reads gives."""
+    delays = np.resize(delays, len(currents))
+    widths = np.resize(widths, len(currents))
     time = np.arange(0, (len(currents) + 1) * 1e-6, 1e-9)
     sw2g = np.zeros_like(time)
     il = np.zeros_like(time)
@@ -23,9 +31,11 @@ def flip_run(path, currents, flip, strobe_delay=4e-9, strobes=True, reads=None, 
         # the gate falls through VIN/2 at the opening, where the current is the one given
         sw2g[phase_b] = VIN * np.clip((opening + 2e-9 - time[phase_b]) / 4e-9, 0, 1)
         il[phase_b] = current + 6e3 * (opening - time[phase_b])
-        sample = opening + strobe_delay
+        sample = opening + delays[index]
         if strobes:
-            edges = np.clip((time - sample) / 1e-9 + 0.5, 0, 1) * np.clip((sample + 20e-9 - time) / 1e-9, 0, 1)
+            # 1 ns edges that cross half the rail at the sample and at the end of the width
+            edges = (np.clip((time - sample) / 1e-9 + 0.5, 0, 1)
+                     * np.clip((sample + widths[index] - time) / 1e-9 + 0.5, 0, 1))
             strobe = np.maximum(strobe, RAIL * edges)
         if extra_strobe == index:
             strobe[(time >= opening + 100e-9) & (time < opening + 110e-9)] = RAIL
@@ -48,8 +58,26 @@ def test_flip_between_the_closest_pair(tmp_path, capsys):
     found = figures(capsys)
     assert found["latch_flip_ua"] == pytest.approx([14.5], abs=0.05)
     assert found["latch_bracket_ua"] == pytest.approx([1.0], abs=0.05)
-    assert found["strobe_delay_ns"] == pytest.approx([4.0, 4.0], abs=0.1)
-    assert found["strobe_width_ns"] == pytest.approx([19.5], abs=0.2)
+    assert found["strobe_delay_ns"] == pytest.approx([3.0, 9.0], abs=0.1)
+    assert found["strobe_width_ns"] == pytest.approx([12.0], abs=0.1)
+
+
+@pytest.mark.parametrize("delays, widths", [(DELAYS, WIDTHS), (DELAYS[::-1], WIDTHS[::-1])])
+def test_strobe_figures_in_either_order(tmp_path, capsys, delays, widths):
+    # the least delay, the greatest delay and the least width each come first in one case and last
+    # in the other, and the least width never goes with the least delay
+    path = flip_run(tmp_path / "w.txt", BISECTION, flip=14.5e-6, delays=delays, widths=widths)
+    assert post.main(["post", "latch_flip", str(path)]) == 0
+    found = figures(capsys)
+    assert found["strobe_delay_ns"] == pytest.approx([3.0, 9.0], abs=0.1)
+    assert found["strobe_width_ns"] == pytest.approx([12.0], abs=0.1)
+
+
+def test_least_width_between_others(tmp_path, capsys):
+    widths = [25e-9, 30e-9, 15e-9, 40e-9, 20e-9, 35e-9, 22e-9, 28e-9]
+    path = flip_run(tmp_path / "w.txt", BISECTION[:8], flip=14.5e-6, widths=widths)
+    assert post.main(["post", "latch_flip", str(path)]) == 0
+    assert figures(capsys)["strobe_width_ns"] == pytest.approx([15.0], abs=0.1)
 
 
 def test_negative_flip_keeps_its_sign(tmp_path, capsys):

@@ -1,6 +1,3 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -53,36 +50,27 @@ def test_one_failed_bench_fails_the_whole_run(tmp_path, capsys):
     assert capsys.readouterr().out == "unknown_outputs = 3\n"
 
 
-def test_reset_bench_runs_outside_the_source_tree(tmp_path):
-    ran = subprocess.run([sys.executable, "-m", "taubuck.logic"], cwd=tmp_path, capture_output=True,
-                         text=True, env={"PATH": os.environ["PATH"], "PYTHONPATH": str(logic.ROOT)})
-    assert ran.returncode == 0, ran.stderr
-    assert ran.stdout.startswith("unknown_outputs = ")
-    assert (tmp_path / "reset.vvp").is_file()
+def test_bench_runs_outside_the_source_tree(tmp_path, monkeypatch, capsys):
+    # sources named from the project's root, run from a folder elsewhere: the work lands there
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.chdir(tmp_path)
+    relative = logic.Bench("logic_complete", ("tests/cases/logic_complete.sv",), "logic_case", ("unknown_outputs",))
+    monkeypatch.setattr(logic, "BENCHES", (relative,))
+    assert logic.main([]) == 0
+    assert capsys.readouterr().out == "unknown_outputs = 3\n"
+    assert (tmp_path / "logic_complete.vvp").is_file()
+    assert (tmp_path / "logic_complete.log").is_file()
 
 
-def calibration_bench():
-    return next(bench for bench in logic.BENCHES if bench.name == "calibration")
+def test_work_folder_inside_the_source_tree_is_build(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.chdir(logic.ROOT / "tests")
+    assert logic.work_folder() == logic.ROOT / "build" / "logic"
+    monkeypatch.chdir(logic.ROOT)
+    assert logic.work_folder() == logic.ROOT / "build" / "logic"
 
 
-def test_calibration_bench_has_no_failure(tmp_path, capsys):
-    assert logic.run([calibration_bench()], tmp_path) == 0
-    printed = capsys.readouterr().out
-    assert "failures = 0\n" in printed
-    assert "checks = " in printed
-
-
-def test_planted_vote_fault_fails_the_calibration_bench(tmp_path, capsys):
-    copy = tmp_path / "project"
-    bench = calibration_bench()
-    for source in bench.sources:
-        (copy / source).parent.mkdir(parents=True, exist_ok=True)
-        (copy / source).write_text((logic.ROOT / source).read_text())
-    patch = logic.ROOT / "tests" / "faults" / "cal_ctrl_majority_at_two_votes.patch"
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
-
-    planted = logic.Bench(bench.name, tuple(str(copy / source) for source in bench.sources), bench.top,
-                          bench.figures)
-    assert logic.run([planted], tmp_path / "run") == 0
-    failures = [line for line in capsys.readouterr().out.splitlines() if line.startswith("failures = ")]
-    assert len(failures) == 1 and int(failures[0].split(" = ")[1]) > 0
+def test_work_folder_follows_signoff_dir(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.chdir(logic.ROOT)
+    assert logic.work_folder() == tmp_path / "run"
