@@ -38,11 +38,24 @@ TIMEOUT = 3.0e-6
 DIODE_DROP = 0.7
 FLIP_CURRENT = 0.0
 
+# A trip current below -VIN / DCR, which phase B never reaches, for a detector that never trips
+NEVER_TRIPS = -10.0
+
 # RECORDS
 SAMPLE_NS = 500
 SETTLE_US = 2000           # from enable to the start of a spectrum record
 RECORD_US = 40000
 EFFICIENCY_SPAN_US = (1000, 5000)
+
+
+# BENCH FIGURES
+PULSE_FIGURES = ("model_ton_ns", "model_done_ns", "model_strobe_ns", "model_rsw1_ohm", "model_rsw2_ohm",
+                 "model_charge_a_nc", "model_e_vin_pj", "model_e_vlogic_pj", "model_window_ns", "wait2_ns",
+                 "model_tripped")
+TRIP_FIGURES = ("model_izc_ua", "model_loop_ns")
+DETECTOR_FIGURES = ("th_static_mv_c0", "th_static_mv_c16", "th_static_mv_c31")
+COMPARATOR_FIGURES = ("t_fall_us", "t_rise_us", "center_mv", "th_startup_mv", "iq_na")
+BIAS_FIGURES = ("t_ok_us", "ivin_na", "i_cmp_na", "i_seq_na")
 
 
 class ModelError(Exception):
@@ -72,11 +85,11 @@ def corner():
     }
 
 
-def figures(text, wanted, source):
+def figures(text, wanted, source, optional=()):
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
-        if match and match.group(1) in wanted:
+        if match and match.group(1) in (*wanted, *optional):
             try:
                 found.setdefault(match.group(1), []).append(float(match.group(2)))
             except ValueError:
@@ -88,7 +101,7 @@ def figures(text, wanted, source):
 
 
 # BLOCK BENCHES
-def spice(setup, name, deck, wanted, edit=None):
+def spice(setup, name, deck, wanted, edit=None, optional=()):
     """Runs a project deck with sign-off's header and netlist in a folder of its own."""
     folder = setup["folder"] / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -103,23 +116,63 @@ def spice(setup, name, deck, wanted, edit=None):
     (folder / "run.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
         raise ModelError(f"{deck} failed at this corner; see {folder / 'run.log'}")
-    found = figures(log, wanted, deck)
+    found = figures(log, wanted, deck, optional)
     return {key: values[-1] for key, values in found.items()}
 
 
-def block_parameters(setup):
-    vin, vlogic = setup["vin"], setup["vlogic"]
-    pulse = spice(setup, "pulse", "benches/blocks/ontime.sp", (
-        "model_ton_ns", "model_izc_ua", "model_loop_ns", "model_done_ns", "model_strobe_ns",
-        "model_rsw1_ohm", "model_rsw2_ohm", "model_charge_a_nc", "model_e_vin_pj",
-        "model_e_vlogic_pj", "model_window_ns", "wait2_ns"))
-    detector = spice(setup, "detector", "benches/blocks/zcd.sp", (
-        "th_static_mv_c0", "th_static_mv_c16", "th_static_mv_c31"))
-    comparator = spice(setup, "comparator", "benches/blocks/comparator.sp", (
-        "t_fall_us", "t_rise_us", "center_mv", "th_startup_mv", "iq_na"))
-    bias = spice(setup, "bias", "benches/blocks/bias.sp", (
-        "t_ok_us", "ivin_na", "i_cmp_na", "i_seq_na"))
+def kit_cells():
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+
+def block_parameters(setup):
+    # The pulse bench loads the latch's output with a kit buffer, which the netlist lacks. The
+    # detector bench reads in the bias block's schematic, which the netlist already holds.
+    def with_kit_cells(body):
+        return f".include {kit_cells()}\n{body}"
+
+    def without_bias(body):
+        body, count = re.subn(r"^\.include spice/bias\.spice\n", "", body, flags=re.MULTILINE)
+        if count != 1:
+            raise ModelError("benches/blocks/zcd.sp: no '.include spice/bias.spice' line to drop")
+        return body
+
+    pulse = spice(setup, "pulse", "benches/blocks/ontime.sp", PULSE_FIGURES, with_kit_cells, TRIP_FIGURES)
+    detector = spice(setup, "detector", "benches/blocks/zcd.sp", DETECTOR_FIGURES, without_bias)
+    comparator = spice(setup, "comparator", "benches/blocks/comparator.sp", COMPARATOR_FIGURES)
+    bias = spice(setup, "bias", "benches/blocks/bias.sp", BIAS_FIGURES)
+    if pulse["model_tripped"] == 0:
+        print("model: zc never fell in phase B of the pulse bench, so the model's detector never trips"
+              f" and phase B ends at the {TIMEOUT * 1e6:g} us timeout", file=sys.stderr)
+    return parameters(setup["vin"], setup["vlogic"], pulse, detector, comparator, bias)
+
+
+def present(found, names, source):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"{source}: no figure {', '.join(missing)}")
+
+
+def parameters(vin, vlogic, pulse, detector, comparator, bias):
+    """The model's parameters from the figures of the pulse, detector, comparator and bias benches."""
+    present(pulse, PULSE_FIGURES, "benches/blocks/ontime.sp")
+    present(detector, DETECTOR_FIGURES, "benches/blocks/zcd.sp")
+    present(comparator, COMPARATOR_FIGURES, "benches/blocks/comparator.sp")
+    present(bias, BIAS_FIGURES, "benches/blocks/bias.sp")
+
+    # TRIP
+    # With no trip in the bench there is no loop delay to measure either. The timeout then ends
+    # phase B, whatever the delay.
+    if pulse["model_tripped"] == 1:
+        present(pulse, TRIP_FIGURES, "benches/blocks/ontime.sp")
+        detect_current_mid = pulse["model_izc_ua"] * 1e-6
+        loop_delay = pulse["model_loop_ns"] * 1e-9
+    elif pulse["model_tripped"] == 0:
+        detect_current_mid = NEVER_TRIPS
+        loop_delay = 0.0
+    else:
+        raise ModelError(f"benches/blocks/ontime.sp: model_tripped is {pulse['model_tripped']:g}, not 0 or 1")
+
+    # QUIESCENT CURRENTS
     # The bias bench loads the comparator's mirror with a diode from VIN, which the
     # comparator's own quiescent current already holds.
     quiescent_vin = (bias["ivin_na"] - bias["i_cmp_na"] + comparator["iq_na"]) * 1e-9
@@ -134,8 +187,8 @@ def block_parameters(setup):
         "on_time": pulse["model_ton_ns"] * 1e-9,
         "r_sw1": pulse["model_rsw1_ohm"],
         "r_sw2": pulse["model_rsw2_ohm"],
-        "detect_current_mid": pulse["model_izc_ua"] * 1e-6,
-        "loop_delay": pulse["model_loop_ns"] * 1e-9,
+        "detect_current_mid": detect_current_mid,
+        "loop_delay": loop_delay,
         "done_delay": pulse["model_done_ns"] * 1e-9,
         "strobe_delay": pulse["model_strobe_ns"] * 1e-9,
         "wait_time": pulse["wait2_ns"] * 1e-9,
@@ -271,11 +324,10 @@ def whole_circuit(setup):
     link.symlink_to(program)
     top = (ROOT / "spice/taubuck.spice").read_text().replace("$ROOT/build/cal_ctrl.vvp", "./cal_ctrl.vvp")
     (folder / "taubuck.spice").write_text(top)
-    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
     def edit(body):
         body = body.replace(".include spice/taubuck.spice",
-                            f".include {cells}\n.include {folder / 'taubuck.spice'}")
+                            f".include {kit_cells()}\n.include {folder / 'taubuck.spice'}")
         body, count = re.subn(r"^\.param rload=\S+", f".param rload={setup['rload']:.6g}", body, flags=re.MULTILINE)
         if count != 1:
             raise ModelError("benches/regulation.sp: no '.param rload=' line to set")

@@ -32,6 +32,8 @@ XZ vin vlogic 0 ibias_zcd lx zcd_en trim4 trim3 trim2 trim1 trim0 zc zcd
 XSQ vlogic 0 ibias_seq lx run cmp_low zc cal_mode cal_pulse sw2_off sample hs_on ls_on zcd_en strobe pulse_done timeout sequencer
 XPS vin vlogic 0 lx out en hs_on ls_on sw2_off sample power_stage
 XPcmp ibias_cmp ibias_cmp vin vin sg13_hv_pmos w=2u l=4u
+XL vin vlogic 0 lx strobe cal_mode late polarity_latch
+Xlin_late late_l late vlogic 0 sg13g2_buf_1
 
 * INDUCTOR AND OUTPUT
 * OUT is held at VREF by a source, because a pulse moves it by a few millivolts only. A
@@ -42,7 +44,6 @@ Rdcr nl nm 4
 Vil nm out 0
 Vout out 0 0.6
 Clx lx 0 1p
-Cstb strobe 0 5f
 Cdone pulse_done 0 5f
 Ctmo timeout 0 5f
 Cok bias_ok 0 5f
@@ -102,6 +103,18 @@ print phase_b_ns
 let phase_b_ns = (tb3 - tc3)*1e9
 print phase_b_ns
 
+* PULSES WITH NO TRIP
+* A detector whose level lies above the peak never reads low in phase B, and the pulse ends at
+* the blanking with no trip of its own.
+let zc_missing = 0
+foreach pulse 1 2 3
+  let zc_low = (time ge tc$pulse) * (time le tb$pulse) * (v(zc) lt 0.5)
+  if vecmax(zc_low) eq 0
+    let zc_missing = zc_missing + 1
+  end
+end
+print zc_missing
+
 * SECOND PULSE FOR THE MODEL
 * The detector's trip is the last rise of zc in phase B, because zc can still be high from
 * phase A when SW2 closes. Phase A is SW1's own conduction, between its gate's crossings of
@@ -111,16 +124,8 @@ let half_vin = 0.5*v(vin)[length(time)-1]
 meas tran tg1_on when v(xps.g1)=$&half_vin fall=1 td=$&ta2
 meas tran tg1_off when v(xps.g1)=$&half_vin rise=1 td=$&tg1_on
 meas tran tg2 when v(xps.g2)=$&half_vin fall=1 td=$&tc2
-* A detector whose level lies above the peak never reads low in phase B, and trips as the
-* phase starts.
-let zc_low = (time ge tc2) * (time le tb2) * (v(zc) lt 0.5)
-let tzc2 = tc2
-if vecmax(zc_low) > 0
-  meas tran tzc2 when v(zc)=0.5 rise=last from=$&tc2 to=$&tb2
-end
 meas tran tdone2 when v(pulse_done)=0.5 rise=1 td=$&tg2
 meas tran tstrobe2 when v(strobe)=0.5 rise=1 td=$&tg2
-meas tran izc2 find i(Vil) at=$&tzc2
 meas tran ioff2 find i(Vil) at=$&tg2
 let mid_a = (tg1_on + tg1_off)/2
 let mid_b = (tc2 + tg2)/2
@@ -134,9 +139,7 @@ let p_vlogic = -v(vlogic)*i(Vlog)
 meas tran e_vin integ p_vin from=$&ta2 to=$&ta3
 meas tran e_vlogic integ p_vlogic from=$&ta2 to=$&ta3
 let model_ton_ns = (tg1_off - tg1_on)*1e9
-let model_izc_ua = izc2*1e6
 let model_ioff_ua = ioff2*1e6
-let model_loop_ns = (tg2 - tzc2)*1e9
 let model_done_ns = (tdone2 - tg2)*1e9
 let model_strobe_ns = (tstrobe2 - tg2)*1e9
 let model_rsw1_ohm = (half_vin*2 - lx_a)/il_a
@@ -145,9 +148,23 @@ let model_charge_a_nc = charge_a*1e9
 let model_e_vin_pj = e_vin*1e12
 let model_e_vlogic_pj = e_vlogic*1e12
 let model_window_ns = (ta3 - ta2)*1e9
-foreach figure model_ton_ns model_izc_ua model_ioff_ua model_loop_ns model_done_ns model_strobe_ns model_rsw1_ohm model_rsw2_ohm model_charge_a_nc model_e_vin_pj model_e_vlogic_pj model_window_ns
+foreach figure model_ton_ns model_ioff_ua model_done_ns model_strobe_ns model_rsw1_ohm model_rsw2_ohm model_charge_a_nc model_e_vin_pj model_e_vlogic_pj model_window_ns
   print $figure
 end
+
+* The trip current and the loop delay exist only where zc fell in this pulse's phase B.
+let model_tripped = 0
+let zc_low = (time ge tc2) * (time le tb2) * (v(zc) lt 0.5)
+if vecmax(zc_low) > 0
+  let model_tripped = 1
+  meas tran tzc2 when v(zc)=0.5 rise=last from=$&tc2 to=$&tb2
+  meas tran izc2 find i(Vil) at=$&tzc2
+  let model_izc_ua = izc2*1e6
+  let model_loop_ns = (tg2 - tzc2)*1e9
+  print model_izc_ua
+  print model_loop_ns
+end
+print model_tripped
 
 * TIME POINTS FROM PULSE START TO PULSE DONE
 foreach edge 1 2 3

@@ -1,12 +1,23 @@
 zcd block testbench
 .param code=0
 .include benches/blocks/trim_code.spice
+.include spice/bias.spice
 
-* SUPPLIES AND BIAS
+* SUPPLIES
 Vin vin 0 {vdd}
 Vl vl 0 {vlogic}
 Vh half 0 {vlogic/2}
-Ib ibias 0 100n
+
+* BIAS FROM THE BIAS BLOCK
+* The bias block runs from supplies of its own, so Vin and Vl carry the detector's current
+* alone. It is enabled at the operating point, long before the detector, as in the macro.
+Vbvin bvin 0 {vdd}
+Vbvl bvl 0 {vlogic}
+Vben ben 0 {vlogic}
+Xbias bvin bvl 0 ben ibias_cmp ibias_zcd ibias_seq bias_ok bias
+Vibias ibias ibias_zcd 0
+XPcmp ibias_cmp ibias_cmp bvin bvin sg13_hv_pmos w=2u l=4u
+XPseq ibias_seq ibias_seq bvl bvl sg13_hv_pmos w=2u l=4u
 
 * ENABLE AND TRIM
 Ven ens 0 dc {vlogic} pwl(0 0 1n 0 3n {vlogic})
@@ -45,6 +56,7 @@ foreach c 0 16 31
   meas tran thd find v(lx) at=tzc
   meas tran ivin avg i(Vin) from=20n to=640n
   meas tran ilog avg i(Vl) from=20n to=640n
+  meas tran ibias_on avg i(Vibias) from=20n to=640n
   meas tran pb50 find v(xdut.pbias) at=50n
   meas tran pb140 find v(xdut.pbias) at=140n
   meas tran vb50 find v(xdut.vb) at=50n
@@ -55,7 +67,8 @@ foreach c 0 16 31
   let low_ns = (tlow-150e-9)*1e9
   let i_on_ua = -ivin*1e6
   let ilogic_on_ua = -ilog*1e6
-  let i_off_na = -i(Vin)[0]*1e9-100
+  let i_off_na = -(i(Vin)[0]+i(Vibias)[0])*1e9
+  let ibias_na = ibias_on*1e9
   let settle_pbias_mv = (pb50-pb140)*1e3
   let settle_vb_mv = (vb50-vb140)*1e3
   echo th_mv_c$c = $&th_mv
@@ -64,6 +77,7 @@ foreach c 0 16 31
   echo i_on_ua_c$c = $&i_on_ua
   echo ilogic_on_ua_c$c = $&ilogic_on_ua
   echo i_off_na_c$c = $&i_off_na
+  echo ibias_na_c$c = $&ibias_na
   echo settle_pbias_mv_c$c = $&settle_pbias_mv
   echo settle_vb_mv_c$c = $&settle_vb_mv
   echo tran_points_c$c = $&tran_points

@@ -1,12 +1,12 @@
 zcd trim carry testbench
 .param code=0
 .include benches/blocks/trim_code.spice
+.include spice/bias.spice
 
-* SUPPLIES AND BIAS
+* SUPPLIES
 Vin vin 0 {vdd}
 Vl vl 0 {vlogic}
 Vh half 0 {vlogic/2}
-Ib ibias 0 100n
 
 * ENABLE AND TRIM
 Ven en 0 {vlogic}
@@ -18,6 +18,11 @@ Vt0 t0 0 {b0*vlogic}
 
 * LX
 Vsw lx 0 0
+
+* BIAS FROM THE BIAS BLOCK
+Xbias vin vl 0 en ibias_cmp ibias ibias_seq bias_ok bias
+XPcmp ibias_cmp ibias_cmp vin vin sg13_hv_pmos w=2u l=4u
+XPseq ibias_seq ibias_seq vl vl sg13_hv_pmos w=2u l=4u
 
 Xdut vin vl 0 ibias lx en t4 t3 t2 t1 t0 zc zcd
 
