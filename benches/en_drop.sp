@@ -9,7 +9,7 @@ Vsense_load load_return 0 0
 
 * Case 1 drops EN 20 ns into phase A of the first pulse, case 2 100 ns into phase B of the first
 * pulse, case 3 5.5 us after calibration has started. The run goes on for 5 us after the drop.
-.options method=gear reltol=1e-4 klu xtrtol=7
+.options method=gear reltol=5e-4 klu xtrtol=7
 .csparam point_budget={points}
 .csparam drop_case={case}
 .csparam clock_high={vlogic}

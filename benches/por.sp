@@ -7,7 +7,7 @@ taubuck por: VLOGIC ramped slowly from zero with EN tied to it, up to the first 
 Rload out load_return 6.5k
 Vsense_load load_return 0 0
 
-.options method=gear reltol=1e-4 klu xtrtol=7
+.options method=gear reltol=5e-4 klu xtrtol=7
 .csparam point_budget={points}
 .csparam ramp_time={ramp}
 .csparam logic_high={vlogic}

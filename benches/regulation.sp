@@ -29,7 +29,7 @@ Istep step_node 0 pulse(0 0 1 1u 1u 1 2)
 * against a runaway run, and tstop is never reached.
 * ngspice cuts trtol to 1 once an XSPICE device is present, which nearly doubles the points
 * of each pulse; xtrtol restores the usual truncation tolerance.
-.options method=gear reltol=5e-4 klu xtrtol=7
+.options method=gear reltol=1e-4 klu xtrtol=7
 .csparam point_budget={points}
 .csparam burst_count={bursts}
 .csparam load_current={iload}

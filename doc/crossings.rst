@@ -44,15 +44,16 @@ devices at 2.0 V.
 Runs
 ----
 
-``make crossings`` runs every bench of ``benches/crossings.toml`` at every corner of it, one
-run at a time, through ``signoff sim benches/crossings.toml BENCH --corner CORNER``. It
-writes each log, each ngspice log and a list of all printed figures to ``build/crossings``,
-and ends with the number of runs that failed to complete. The configuration has no
-``[[spec]]`` rows, so signoff judges nothing there. The figures below were compared
-with the block targets for this note. All 45 runs completed, and the whole target takes about 3.5 minutes.
+``make crossings`` runs the block benches of ``configs/crossings.toml`` at every corner of it
+in one ``signoff sim`` call, four runs at a time, and ``bias_startup`` in a second call with
+both VIN ramps. The benches and corners are listed in the Makefile. Each run's deck, log and
+figures stay under ``build/signoff/crossings``, and signoff's ``spec/table.md`` there lists what
+every run printed. The configuration has no ``[[spec]]`` rows, so signoff judges nothing
+there. The figures below were compared with the block targets for this note, from the shell
+loop that the target used before, one run at a time. All 45 runs completed.
 
 To tell VIN from VLOGIC at two findings, we also ran single sign-off corners with one value
-changed, for example ``signoff sim benches/crossings.toml comparator --corner ss_cold --at
+changed, for example ``signoff sim configs/crossings.toml comparator --corner ss_cold --at
 vdd=3.3``.
 
 ==============  ====================================  ================================
@@ -61,12 +62,14 @@ Bench           Deck                                  Cells on transistors
 bias            ``benches/blocks/bias.sp``            bias
 bias_startup    ``benches/bias_startup.sp``           bias, at ``tramp`` 1 us and 1 ms
 comparator      ``benches/blocks/comparator.sp``      bias, comparator
-zcd             ``benches/blocks/zcd.sp``             zcd, from an ideal 100 nA bias
+zcd             ``benches/blocks/zcd.sp``             bias, zcd
 polarity_latch  ``benches/blocks/polarity_latch.sp``  polarity_latch
 ==============  ====================================  ================================
 
-The detector deck takes an ideal 100 nA source in place of the bias block, so the spread of
-the reference (35 to 97 nA over these corners) is not carried into the detector figures.
+The detector figures below were taken when the detector deck had an ideal 100 nA source in
+place of the bias block, so the spread of the reference (35 to 97 nA over these corners) is not
+in them. The deck now takes the bias block's output (DR47), and the crossings have not been run
+again since.
 
 Results
 -------
@@ -124,7 +127,7 @@ Fall is from OUT rising through VREF to ``cmp_low`` released, and rise the rever
 VREF.
 
 The figures above are from the comparator with its tail raised from 50 to 62 nA, run on their
-own with ``signoff sim benches/crossings.toml comparator`` at each corner. With the 50 nA tail
+own with ``signoff sim configs/crossings.toml comparator`` at each corner. With the 50 nA tail
 the fall took 2.57 us at ss_cold_3v3, over the 2.5 us budget, and 2.32 us at ss_cold.
 
 Zero-crossing detector
@@ -133,7 +136,7 @@ Zero-crossing detector
 The trim must span -11 to +4.5 mV at LX in steps of about 0.5 mV, and the delay must stay
 within 16 to 30 ns. The threshold is the static trip point from the deck's DC sweep. The
 delay is read on the 60 uV/ns ramp at codes 0, 16 and 31. These rows are from the resized
-detector of DR25 and were run again on their own (``signoff sim benches/crossings.toml zcd``
+detector of DR25 and were run again on their own (``signoff sim configs/crossings.toml zcd``
 at the nine corners). Its ramp now runs to +22 mV, because code 31 trips above the old +10 mV
 end at ff_hot.
 
@@ -160,7 +163,7 @@ ss_cold and -13.2, -2.4 and +7.6 mV at ff_hot, with delays of 20.2 to 29.3 ns. C
 -11.7 mV at its worst crossing (ff_cold). Over 30 samples at tt the code 16 sigma is 2.15 mV,
 and the widest step between adjacent codes is 1.24 mV, from code 1 to 2 (``zcd_carry`` bench).
 
-The drawn detector with its late enable (run V, ``signoff sim benches/crossings.toml zcd`` at
+The drawn detector with its late enable (run V, ``signoff sim configs/crossings.toml zcd`` at
 the six crossings on the extracted netlist, commit 00c5f9d)
 keeps the span. Code 0 lies between -12.1 mV (ff_cold) and -15.6 mV (ss_hot), code 31
 between +5.7 mV (ss_cold_3v3) and +7.4 mV (ff_hot_2v0), and the delay at code 16 is 29.1 to
@@ -173,7 +176,7 @@ Polarity latch
 The latch must decide a 0.3 V swing within 10 ns and give the right polarity at +-20 mV. The
 times are from the strobe edge to ``late`` at VLOGIC/2, the slower of the two polarities. The
 figures are from the extracted layout with the hold-stage NMOS at l=1u, run with
-``signoff sim benches/crossings.toml polarity_latch`` on the layout commit. The schematic of
+``signoff sim configs/crossings.toml polarity_latch`` on the layout commit. The schematic of
 the first cut, with estimated wire loads and l=2u, gave 9.0 ns at ss_cold.
 
 =================  ================  ================  ===============
@@ -204,7 +207,7 @@ each of the six crossings, at the VIN of the corner. Both benches run on the sch
 The figures are from commit 1cdd779, one run for each bench and corner, three runs at a time
 on one thread each::
 
-    signoff sim benches/crossings.toml BENCH --corner CORNER --at vdd=VIN -j 1 --out build/signoff/cross_BENCH_CORNER
+    signoff sim configs/crossings.toml BENCH --corner CORNER --at vdd=VIN -j 1 --out build/signoff/cross_BENCH_CORNER
 
 Every one of the 12 runs completed. Figures outside their row are marked with an asterisk.
 
@@ -226,7 +229,7 @@ from ``hs_on`` rising to ``hs_on`` falling. The wait is ``wait_ns`` and ``wait2_
 of ``python3 -m taubuck.rails xps xsq``. The lowest node is ``xps.hs_b`` at three crossings,
 and the node highest above its rail is ``xsq.sdb`` at all six.
 
-For comparison, run S2 of the README gave peaks of 1.66 to 1.94 mA at tt, 2.06 and 2.43 mA at
+For comparison, run S2 (the ``.ci/run`` of b1a4a8b) gave peaks of 1.66 to 1.94 mA at tt, 2.06 and 2.43 mA at
 ss_cold and 1.59 to 1.78 mA at ff_hot, and nodes within -105 to +98 mV, over both VIN ends.
 
 What fails
@@ -297,10 +300,10 @@ What was not run
 
 - ``ontime`` and ``pulse_rails`` at the sign-off corners, at the other VIN end of each
   crossing, and through ``make crossings``, which now includes them at all nine corners.
-- The whole-circuit benches, whose cost is given in the README.
+- The whole-circuit benches, whose cost CI's cost report gives.
 - Mismatch at the crossings. Every run is one sample with seed 1, and the detector's 30
   mismatch samples are at tt only.
 - The crossings with VLOGIC at the same end as the sign-off corner, such as ss_cold_3v3 at
   1.08 V. The runs with one value changed show that the comparator and detector shifts follow
   VIN, not VLOGIC. The on-time peak does follow VLOGIC (see What fails).
-- The detector with its real bias. Its deck uses an ideal 100 nA source.
+- The detector with its real bias, which its deck takes now, at the crossings.

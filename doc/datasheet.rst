@@ -14,56 +14,7 @@ a clean clone with an empty HOME (README, Simulation cost). Run W3, the same on 
 071d5fb, gave every figure of W2 again, value for value, and later commits change documents
 only. Runs named otherwise are described where they are used.
 
-Block diagram
--------------
-
-::
-
-         VIN                                                  L 100 uH, 4 ohm
-          |                                                +---/\/\/\---+---- OUT 0.6 V
-    +-----+------+      +--------------+   LX    pad       |            |
-    | bias       |      | power_stage  |---------[]--------+           === 100 nF
-    | bias_ok    |      | SW1 SW2      |                                |
-    +--+--+--+---+      | damping      |                               GND
-       |  |  |          +---^-----^----+
-       |  |  |              |hs   |ls    sw2_off, sample
-       |  |  |          +---+-----+--------------+       +------------------+
-       |  |  +--------->|       sequencer        |<------| comparator       |<-- OUT, VREF
-       |  |             | on-time, phase B, wait |cmp_low| start-up offset  |
-       |  |             +--+-------+-------+-----+       +------------------+
-       |  |        zcd_en  |    zc |       | strobe, pulse_done, timeout
-       |  +-->+---------+<-+       |       v
-       |      | zcd     |----------+  +----------------+       +-----------------+
-       |      | 5b trim |<------------| polarity_latch |-late->| cal_ctrl        |<-- CLK, EN
-       |      +---------+  trim[4:0]  +----------------+       | SAR, 5 votes    |--> cal_done
-       +------------------------------------------------------>+-----------------+
-
-Each pulse has three phases. SW1 connects LX to VIN for an on-time set by an RC ramp fed from
-LX (phase A), SW2 connects LX to ground until the detector sees the current reach its trimmed
-threshold (phase B), and a damping switch then ties LX to OUT (phase C). The sequencer waits
-about 250 ns and fires another pulse while the comparator reports OUT below VREF, so pulses
-come in bursts. During calibration the logic forces one pulse a clock instead, and the latch
-votes on each.
-
-Ports
------
-
-=============  =========  ===================  ==================================================
-Port           Direction  Level                Function
-=============  =========  ===================  ==================================================
-``vin``        supply     2.0 to 3.3 V         battery, power stage and analog blocks
-``vlogic``     supply     1.08 to 1.32 V       sequencer, logic, low side of the level shifters
-``gnd``        ground                          one ground for both supplies
-``lx``         output     -0.7 V to VIN+0.7 V  switch node to the inductor
-``out``        input      0.6 V                output sense, at the capacitor
-``vref``       input      0.6 V                reference from the SoC
-``clk``        input      VLOGIC               1 MHz, needed from before EN rises until
-                                               ``cal_done`` is high
-``en``         input      VLOGIC               enable; low resets the logic, the sequencer and
-                                               the bias at once
-``cal_done``   output     VLOGIC               calibration finished
-``trim[4:0]``  output     VLOGIC               calibrated detector code, for test
-=============  =========  ===================  ==================================================
+The block diagram, the phases of a pulse and the ports are in the README.
 
 Operating conditions
 --------------------
@@ -105,7 +56,7 @@ Rows that are not met
 of the on-time inverter follows VLOGIC. An on-time trip referred to OUT (DR16) is the mend, not
 built. The other items of the pending list (``signoff/pending``) are checks the project added
 and has not built, or figures of its own reviews, listed there with their reasons. Among them,
-the detector draws 11.8 uA from VIN while on at ff_hot against the plan's 10 uA
+the detector draws 11.8 uA from VIN while on at ff_hot against a 10 uA budget
 (``zcd_supply``), and the trim's widest step can leave SW2 opening near +214 uA on an unlucky
 die (``zcd_step_gap``, DR34).
 
@@ -169,17 +120,17 @@ residual current then decays through a body diode. The comparator has the offset
 offset and delays of its block bench, and the logic is the RTL of ``cal_ctrl``. Each pulse
 adds the VIN and VLOGIC energy that the on-time bench measures beyond the inductor's charge,
 and the bias and comparator benches give the quiescent currents. The latch is taken to flip at
-zero current, because the ``latch_flip`` row holds its flip point to +-20 uA and the bench that
-measures it takes about 2 CPU minutes a run.
+zero current, because the ``latch_flip`` rows hold its flip point to +-20 uA and the bench that
+measures it takes about 22,000 time points a run.
 
 The model bench (``python3 -m taubuck.model``) runs the on-time, detector, comparator and bias
 benches at the corner and VIN of the run, then the model from 0 V for 42 ms, and prints the
 start-up time, the 200 Hz to 5 kHz content of the last 40 ms, the code, and the current at SW2
 turn-off after calibration. The agreement bench adds the regulation deck on transistors into
 6.5 kohm at the same corner and compares the two efficiencies. That transistor run is the
-regulation row's own record (about 5.3 CPU minutes), which ends once three bursts after
-calibration are recorded, because the efficiency is taken over whole burst cycles after the
-first.
+regulation deck without its load steps (about 67,000 time points), which ends once three
+bursts after calibration are recorded, because the efficiency is taken over whole burst cycles
+after the first.
 
 Run M3 is ``signoff sim signoff/taubuck.toml model agreement -j 7`` on commit 24b658b, and run
 M4 the same on the tree of commit 61fb932, which took phase A from SW1's gate (design failures,

@@ -43,7 +43,7 @@ First review
        depends on the phase of the ring.
      - A damping switch ties LX to OUT in phase C, closed after the latch strobe and opened
        before phase A.
-     - The CPU time of the regulation bench, recorded in the README (exists).
+     - The time points of the regulation bench, printed by the cost report at the end of CI (exists).
    * - DR4
      - high
      - A calibration pulse at 3.3 V with a long on-time and the 325 ns wait ends 1.2 to
@@ -61,7 +61,7 @@ First review
        returns to VREF.
      - With 2 mA peaks, 25 pulses add about 110 mV and the search ends near VREF. The idle
        bench keeps 150 uA until the first comparator-led pulse after calibration.
-     - Row ``idle_current`` (exists). Run lengths in the README (exists).
+     - Row ``idle_current`` (exists). Run lengths in CI's cost report (exists).
    * - DR6
      - high
      - From a discharged output at 2.0 V the last bits are decided at 0.25 to 0.3 V, where
@@ -93,12 +93,12 @@ First review
        ringing, against a 30-minute aim on 8 cores.
      - The damping switch, mismatch moved to the short startup bench, bounded run lengths,
        and the run list sized from measured CPU figures.
-     - CPU minutes per run and per CI in the README (exists).
+     - Time points per run and CI's CPU total, printed at the end of CI (exists).
 
 Second review
 -------------
 
-A second reading of the plan gave four more cases. They were worked by hand, not simulated.
+A second reading of the plan gave four more cases. They were worked without simulation.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ logic output ``run`` until the bias and the comparator have settled, forced cali
 are skipped while OUT is above VREF (DR11), the comparator asserts ``cmp_low`` while unbiased
 (DR12), the SoC may stop CLK after ``cal_done``, ``cal_pulse`` has a defined shape, and the
 on-time generator is an rppd resistor from LX onto a MIM capacitor. A reader who had only the
-specification and the changed plan worked cases through these changes by hand and found the
+specification and the changed plan worked cases through these changes without simulation and found the
 faults below. The EN path to both switches, the ``cal_pulse`` timing against the sampling of
 ``late``, and the cost of the 1.2 uA draw of the on-time resistor were found sound.
 
@@ -251,7 +251,7 @@ the circuit and its benches, and each has the cover named beside it.
        device is present, which nearly halves the points of a pulse. The sequencer (193 to 91
        devices) and the power stage (86 to 55) were redrawn with fewer stages on each path.
        The 2 ns cap stays, because larger caps still collapse at some pulse edge.
-     - The cost table in the README, from named runs, and every whole-circuit run of CI at the
+     - CI's cost report, and every whole-circuit run of CI at the
        three corners. The full regulation record at tt went from 209,257 points and 76 CPU
        minutes to 82,290 points and 17 CPU minutes on a shared machine, still above the
        10-minute target. In CI every tt and ss_cold run completes, and every ff_hot
@@ -328,8 +328,8 @@ Review of the SW1 change
 
 SW1 and its last two driver stages were halved (20 ohm at ss_cold and 2.0 V, 0.95 pF of gate),
 because at ff_hot and 3.3 V the 6.5 kohm run gave 59.7% efficiency against 60%. This changes
-the power stage's budget in the plan (about 10 ohm and 1.5 pF). A reader who had only the
-specification and the plan with this change worked cases through it by hand and found the
+the power stage's budget (about 10 ohm and 1.5 pF). A reader who had only the
+specification and the plan with this change worked cases through it without simulation and found the
 faults below. Headroom at ss_cold and 2.0 V (58 mV of drop at a 2.4 mA peak), the peak current
 (under 1% shift whether or not the on-time generator sees the drop), start-up, the calibration
 pulse length (about 700 ns against the 900 ns limit), break-before-make, damping and the
@@ -346,7 +346,7 @@ detector window were found sound.
      - Status and cover
    * - DR26
      - high
-     - At ff_hot and 3.3 V the loss is about 166 pJ a pulse against the plan's 62 pJ, so about
+     - At ff_hot and 3.3 V the loss is about 166 pJ a pulse against a budget of 62 pJ, so about
        100 pJ is not in the budget. The reader estimated 61.5% after the change. The run gave
        63.1% (runs M2), 3.1 points of margin before the core is extracted.
      - Measure the energy a pulse on each branch (SW1 and SW2 drivers, shifters, detector,
@@ -370,10 +370,10 @@ detector window were found sound.
        as well as tt.
    * - DR29
      - low
-     - The plan's power-stage budget still reads about 10 ohm and 1.5 pF for SW1.
+     - The power-stage budget still reads about 10 ohm and 1.5 pF for SW1.
      - The budget is now 20 ohm at ss_cold and 2.0 V and about 1 pF of gate. The loss table
        splits conduction by switch.
-     - Recorded here. The plan's table is replaced by DR26's measured one.
+     - Recorded here. The loss table is replaced by DR26's measured one.
 
 Review of the corners work
 --------------------------
@@ -382,7 +382,7 @@ The corners work was run as it landed, in one clean-clone CI run, in review runs
 regulation deck with LX, the strobe and the latch saved, and in ``make idle``. Its findings are
 below. Run N is ``signoff sim signoff/taubuck.toml latch_flip --corner tt,ss_cold,ff_hot`` and
 run P is ``signoff run signoff/taubuck.toml -j 7``, both on commit 6c03695. Run Z is
-``signoff sim benches/crossings.toml zcd_carry --corner tt --samples 30`` on e74b864.
+``signoff sim configs/crossings.toml zcd_carry --corner tt --samples 30`` on e74b864.
 
 .. list-table::
    :header-rows: 1
@@ -407,7 +407,7 @@ run P is ``signoff run signoff/taubuck.toml -j 7``, both on commit 6c03695. Run 
        corners, both VIN ends and both VLOGIC ends, with the strobe 3.0 to 5.3 ns after the
        opening (run N), and at -17.1 to +16.5 uA in the CI run of commit b1a4a8b, whose post
        also reads the last pulse of the bisection. Row ``zcd_current`` met at +12.7 to +57.2 uA (run P), and
-       ``zcd_current_mismatch`` and ``trim_code`` (run P, figures in the README).
+       ``zcd_current_mismatch`` and ``trim_code`` (run P).
    * - DR31
      - high
      - Every regulation run with a current load stopped at 3,000 points, so the valley row had
@@ -444,7 +444,7 @@ Review of the sampling and trim change
 --------------------------------------
 
 The new sample flag and the sub-binary trim change the plan. A reader who had only the
-specification and the changed plan worked cases through it by hand, without simulating, and
+specification and the changed plan worked cases through it without simulation and
 reported the faults below. The strobe's order at the phases, a timeout pulse, back-to-back
 calibration pulses, EN dropped, regulation with ``cal_mode`` low, the damping switch, the
 energy of the new devices (about 1 pJ a pulse), the headroom, the search with the new weights
@@ -487,7 +487,7 @@ and the span with a 3 sigma offset were found sound.
      - Run the bench at the crossings. The sign-off corners already pair the fast devices with
        the fast passives and the slow ones with the slow, so a reversed pair moves the flip
        toward the middle.
-     - ``latch_flip`` at the crossings (``benches/crossings.toml``, one run each at the corner's
+     - ``latch_flip`` at the crossings (``configs/crossings.toml``, one run each at the corner's
        VIN and VLOGIC): -0.2 uA at ff_passives_wcs, -3.7 uA at ss_passives_bcs, -7.5 uA at
        ss_cold_3v3, +2.0 uA at ff_hot_2v0 and +5.2 uA at ss_hot. At ff_cold the run stopped with
        timestep too small at 0.41 us, while the rails ramp, and gave no figure
@@ -513,7 +513,7 @@ Review of the drawn core
 
 Drawing the detector put 676 fF of wiring on its nets, and S2 and the trim switch now close
 late (Drawn blocks, Zero-crossing detector). A reader who had only the specification, the plan
-and a note of these changes with their block figures worked cases through them by hand and
+and a note of these changes with their block figures worked cases through them without simulation and
 reported the faults below. EN dropped in either phase, a timeout pulse, back-to-back pulses
 (the delayed enable falls in two inverter delays and every pulse starts it from ground), the longest
 calibration pulse (about 13 ns longer), the trim span at both ends of the loop delay and the
@@ -603,6 +603,143 @@ has its trim units merged.
      - Row ``logic_bench``: its five checks of these cases pass, and the whole circuit runs the
        changed RTL in CI.
 
+Review of the model, logic and drawn core
+------------------------------------------
+
+The tree with every row built was run as it landed (one clean-clone CI run, K4) and read: the
+regulation deck at tt, 3.0 V and at ss_cold, 2.0 V with LX, the strobe and the latch saved, the
+bias block alone with VIN ramped and VLOGIC absent, and the netlists, faults, tests and
+documents. A reader who had only the specification and the revised plan (off state, on-time,
+load-step benches, CPU budget) then worked cases through it without simulation. Two of that
+reader's five findings were dropped on checking the project: forced calibration pulses are
+already skipped while OUT is above VREF, and the efficiency post already counts the capacitor's
+energy between unequal valleys.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Status and cover
+   * - DR46
+     - high
+     - The bias block alone, VIN ramped in 20 us with VLOGIC and EN at 0: its enable shifter
+       has no defined state, ``en_hv`` settles at VIN and ``en_hv_b`` near 1.3 V, so XMD2 is
+       off while XMD1 conducts. 15.7 uA from VIN at tt and 14.2 uA at ss_cold with 3.3 V.
+     - Every VLOGIC-to-VIN shifter settles disabled without VLOGIC, and the macro off draws
+       at most 0.1 uA.
+     - Later: built in the off-state work with an ``off_state`` bench and its rows
+       ``off_current_no_vlogic``, ``off_current`` and ``vlogic_loss``.
+   * - DR47
+     - medium
+     - The detector's block benches biased it from an ideal 100 nA at every corner, while on
+       chip it gets about 69 nA at ss_cold and 194 nA at ff_hot, so ``trim_low``,
+       ``trim_high`` and the model's detector thresholds were taken at a bias it never has.
+     - ``zcd.sp`` and ``zcd_carry.sp`` take the detector's current from the bias block, as
+       the comparator bench does.
+     - Rows ``trim_low`` and ``trim_high`` of the detector's sign-off, and the model bench,
+       which runs ``zcd.sp`` at each corner.
+   * - DR48
+     - medium
+     - When ``zc`` never fell in phase B, the on-time bench took the start of phase B as the
+       trip and fed the model the peak current and the blanking as a working detector's
+       figures. Its strobe was loaded by 5 fF, where the latch's input is about 13 fF plus
+       overlap.
+     - Such pulses are counted in ``zc_missing`` and no trip is made up; the strobe drives a
+       polarity latch.
+     - Project row ``detector_trips`` (``zc_missing`` at most 0) at every corner and both VIN
+       ends.
+   * - DR49
+     - medium
+     - The model driver's block parameters (phase-A charge and quiescent power taken from the
+       pulse energies, delays moved by the comparator offset) had no known-answer test, so a
+       sign slip passed. The datasheet generator dropped a value that was not a number.
+     - Known-answer tests. A value that is not a number fails the generator.
+     - ``tests/test_model.py`` and ``tests/test_datasheet.py``.
+   * - DR50
+     - low
+     - The trim's common switch XST (2 um) carries up to 1.64 uA against 1/6 um a unit in the
+       bit switches, contrary to its comment. Two comments are wrong or historical, and the
+       late enable's delay is given at tt only.
+     - XST widened with its current, comments corrected, the delay printed at every corner.
+     - Later: built with the finer trim step (DR56).
+   * - DR51
+     - low
+     - ``test_latch_flip`` used equal delays and widths, so a swapped minimum and maximum
+       passed. ``test_logic`` re-ran the logic bench and its planted fault, which sign-off
+       judges.
+     - Unequal values in both orders. The runner's tests use case inputs only.
+     - ``tests/test_latch_flip.py`` and ``tests/test_logic.py``.
+   * - DR52
+     - low
+     - This record said that readers worked cases "by hand", and the datasheet and pending
+       list cited budgets by the plan's name instead of by their numbers.
+     - "Without simulation", and each budget as its number.
+     - This document, the datasheet and ``signoff/pending``.
+   * - DR53
+     - high
+     - Run K4 used 369 CPU minutes and about 3.6 million whole-circuit time points, and the
+       project's own CI run took 60.2 minutes on 8 cores against the 30-minute aim. A 2-core
+       machine holds about 220 CPU minutes in CI's 120 minutes, so CI would not finish there.
+       The twelve light-load regulation runs each repeated a calibration, and the fourteen
+       startup runs waited at 150 uA for OUT to climb back from 0.5 V.
+     - One regulation run a corner and VIN end with load steps to 150 and 40 uA, mismatch on
+       the regulation bench at 150 uA, startup runs that end a few pulses after calibration,
+       reltol 5e-4 in the whole-circuit decks, and ``latch_flip`` at fewer conditions.
+     - CI's CPU total, printed at the end of ``.ci/run``, and the cost report of every run
+       (``CI_COST``).
+   * - DR54
+     - high
+     - The on-time's peak window is 1.6 to 2.4 mA, a ratio of 1.50. The rppd and MIM corners
+       alone move RC by +21% and -19%, a ratio of 1.49, and each ns from trip to SW1 off adds
+       14 to 27 uA. No centring of an RC-timed on-time fits.
+     - Trip referred to OUT on the VIN side, turning SW1 off directly, with passives of the
+       smallest RC spread. If still out, three recorded attempts and the row out of reach.
+     - Later: the on-time work. Row ``ontime_peak`` stays on the pending list.
+   * - DR55
+     - medium
+     - A load-step run at ss_cold and 2.0 V with the steps at fixed times took about 117,000
+       points, and CI would then sum near 200 CPU minutes with no room for a fault aimed at a
+       regulation row.
+     - The deck steps the load once the bursts into the resistor are recorded and stops after
+       two bursts at each level. The planted faults aim at short benches.
+     - The cost report's largest run (``CI_LARGEST``).
+   * - DR56
+     - medium
+     - The carry rule (under two nominal steps at three sigma) lets a die that lands on a wide
+       step open SW2 at +180 to +200 uA at ff_hot and 3.3 V, where a step is largest. The eight
+       mismatch samples run at tt only.
+     - Every local step under 130 uA at SW2's resistance at ff_hot and 3.3 V, with a finer
+       step and a smaller detector offset.
+     - Later: a project row on the widest local step over 30 samples (``zcd_step_gap`` on the
+       pending list until then).
+   * - DR57
+     - medium
+     - ``taubuck/cost.py`` reported ngspice's "Transient analysis time" as CPU minutes, but
+       ngspice measures it as elapsed time: the same deck took 8.5 ms a point beside 16 other
+       processes and 3.7 ms alone.
+     - The report labels it wall time and totals the points. CI takes its CPU total from the
+       OS.
+     - ``tests/test_cost.py``; the CPU total at the end of ``.ci/run``.
+
+The ``latch_flip`` row ran at all four combinations of the VIN and VLOGIC ends at each
+corner, twelve runs. Run Z1, ``signoff sim signoff/taubuck.toml latch_flip --corner
+tt,ss_cold,ff_hot`` on the circuits and latch bench of 288d3c5, gave the flip points below
+(uA). At every corner the highest flip point is at VIN 2.0 V with VLOGIC 1.08 V and the lowest
+at VIN 3.3 V with VLOGIC 1.32 V, so CI keeps those two ends as the rows
+``latch_flip_low_rails`` and ``latch_flip_high_rails``, six runs in place of twelve.
+
+=========  ===============  ===============  ===============  ===============
+Corner     2.0 V, 1.08 V    2.0 V, 1.32 V    3.3 V, 1.08 V    3.3 V, 1.32 V
+=========  ===============  ===============  ===============  ===============
+tt         +7.3             -3.2             +4.9             -9.6
+ss_cold    +17.8            +2.4             +15.5            -4.3
+ff_hot     +3.5             -8.0             -2.0             -15.6
+=========  ===============  ===============  ===============  ===============
+
 Review runs
 -----------
 
@@ -613,7 +750,7 @@ review decks added, before the power-on reset and the SW2 shifter capacitor, and
 152,236 time points. Run R2 (``restart``) used the circuit with both, and the startup deck
 starting with ``uic``, and 100,613 points.
 
-Run L is ``signoff sim benches/reviews.toml light_load_calibration --corner ss_cold,ff_hot --at
+Run L is ``signoff sim configs/reviews.toml light_load_calibration --corner ss_cold,ff_hot --at
 vdd=2.0,3.3`` on commit 6c03695, the slow and fast corners that DR14 was expected to stall at.
 None of the seven that completed stalled. The two runs at ss_cold and 3.3 V were read again by
 the startup post of this tree, which counts OUT above VREF at the end of calibration as

@@ -77,6 +77,34 @@ Input nodes with picosecond time constants
    A 1 kohm source into the gate capacitance of a logic input gives a time constant of a few
    picoseconds. The board deck now puts 0.5 pF (driver output and wire) on CLK and EN.
 
+Steps above 2 ns, tried again
+   The regulation deck into 6.5 kohm at tt and 3.0 V was run with 5 and 10 ns caps, at reltol
+   1e-4 and 5e-4 (scratch copies of the deck, 16 runs). Every one stopped with timestep too
+   small, between 1.9 and 33 us, and ngspice named no node. The last accepted points fall on
+   the sequencer's on-time trip (``xb`` falling while ``u`` rises, SW1 turning off) or on the
+   polarity latch resolving, and after the failure every device current reads NaN, so no
+   smaller step recovers. A 3 fF wire load on ``xb`` made the stop come earlier, ``maxord=1``
+   stopped at the first point on ``ibias_cmp``, and running without KLU stopped at 19.4 us.
+   ``xtrtol=1`` reached the end of calibration with a 5 ns cap, but with 2.5 times the points
+   of the deck as committed. Trapezoidal integration with a 5 ns cap completed at ss_cold and
+   2.0 V only, with the detector current about 60 uA above the gear run's on every burst, and
+   stopped at tt and ff_hot. The 2 ns cap with gear stays. A cheaper run needs the trip and
+   latch nodes made easier for Newton in the circuit, not a looser simulator.
+
+reltol 5e-4 on the whole-circuit decks
+   Review runs had shown reltol 5e-4 completing the regulation deck at tt and at ff_hot and
+   3.3 V with 26% fewer points. We ran it on every whole-circuit deck at every corner. The
+   startup deck completed at all six corners and VIN ends with the calibration times and codes
+   of the 1e-4 runs (35.8 to 42.8 us, codes 18, 14 and 19), and the ``en_drop`` and ``por``
+   decks at all twelve of theirs with the figures of the 1e-4 runs to within 0.02 V, so those
+   three decks now run at 5e-4. The regulation deck with its load steps completed at tt and at
+   ss_cold with 2.0 V and ff_hot with 3.3 V, 26 to 40% below the 1e-4 points, but at ss_cold
+   and 3.3 V it stopped with timestep too small at 62.4 us, before calibration had ended.
+   reltol 3e-4 then completed at five of the six corners and VIN ends (104,396 points at
+   ss_cold and 3.3 V against 120,038 at 1e-4) and stopped at ff_hot and 3.3 V at 62.1 us. The
+   regulation deck stays at 1e-4. Where a run stops moves with the tolerance as it moves with
+   the step cap, so neither setting is a mend of the collapse.
+
 Logic
 -----
 
@@ -139,9 +167,12 @@ Model fault voided at one corner
    pulse bench fail at ff_hot and 2.0 V. The short on-time left the peak below the detector's
    level, so ``zc`` never fell in phase B and the measure of its last rise found nothing. The
    run gave no value, and sign-off does not count a fault as caught when a run errs. The pulse
-   bench now takes the trip at the start of phase B when ``zc`` never reads low there, which is
-   where the model trips for a level above the current. The fault's start-up then reads
-   42,000 us, the record's length, at that corner.
+   bench first took the trip at the start of phase B when ``zc`` never read low there, which
+   fed the model the peak current and the blanking as a working detector's figures (DR48). It
+   now counts such pulses in ``zc_missing`` (row ``detector_trips``) and prints no trip for
+   them, and the model driver then runs the model with a detector that never trips, so phase B
+   ends on the 3 us timeout. The fault's start-up still reads 42,000 us, the record's length,
+   at tt and at ff_hot with 2.0 V.
 
 Clock-tree dummy loads without parasitics
    The flow's first derated timing failed its own check for drivers without parasitics. The
@@ -220,8 +251,8 @@ Trim carries wider than two steps (DR33)
    through an RC removed the rise, but at ss_cold vb then reached its operating point only at
    about 142 ns, just before the end of phase A.
 
-   Runs: ``signoff sim benches/crossings.toml zcd_carry --corner tt --samples 30`` and
-   ``signoff sim benches/crossings.toml zcd --corner tt,ss_cold,ff_hot`` on e74b864. The old
+   Runs: ``signoff sim configs/crossings.toml zcd_carry --corner tt --samples 30`` and
+   ``signoff sim configs/crossings.toml zcd --corner tt,ss_cold,ff_hot`` on e74b864. The old
    figures are from the same commands with the schematic of 35daa21.
 
 Bias too slow after enable with long current sources
@@ -416,3 +447,11 @@ A precharge dropped at the typical corner
    conditions. The startup deck failed the same way with a 0.6 V precharge (the ``restart``
    review run began at 0.43 V) and now starts with ``uic`` too. Its run at tt and 3.3 V with
    the 0.5 V precharge then gave code 19 after 36.8 us and valleys of -3.8 mV.
+
+A stop time rounded to six digits
+   The first load-step run at ss_cold and 2.0 V ended after the bursts into 6.5 kohm and never
+   stepped the load. The deck stops with ``stop when time > $&tail`` and then checks that the
+   run reached ``tail``, but ``$&tail`` is written with six digits, so the stop fired up to a
+   nanosecond before the unrounded ``tail`` and the check read it as the end of the run. At tt
+   and 3.3 V the rounding went the other way and the run stepped. The checks in the regulation
+   and startup decks now allow 10 ns of slack.

@@ -152,7 +152,7 @@ Results
 
 The figures are from ``signoff run signoff/zcd.toml`` on commit 00c5f9d (run U), on the netlist
 that Magic extracts from the GDS (capacitance only). The schematic figures are from
-``signoff sim benches/crossings.toml zcd`` on the schematic of 1c238f8, which carried
+``signoff sim configs/crossings.toml zcd`` on the schematic of 1c238f8, which carried
 estimated wire loads and no late enable (run Y).
 
 =============================================  ============================  =========================
