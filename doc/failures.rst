@@ -98,7 +98,7 @@ reltol 5e-4 on the whole-circuit decks
    of the 1e-4 runs (35.8 to 42.8 us, codes 18, 14 and 19), and the ``en_drop`` and ``por``
    decks at all twelve of theirs with the figures of the 1e-4 runs to within 0.02 V, so those
    three decks now run at 5e-4. The regulation deck with its load steps completed at tt and at
-   ss_cold with 2.0 V and ff_hot with 3.3 V, 26 to 40% below the 1e-4 points, but at ss_cold
+   ss_cold with 2.0 V and ff_hot with 3.3 V, 6 to 25% below the 1e-4 points, but at ss_cold
    and 3.3 V it stopped with timestep too small at 62.4 us, before calibration had ended.
    reltol 3e-4 then completed at five of the six corners and VIN ends (104,396 points at
    ss_cold and 3.3 V against 120,038 at 1e-4) and stopped at ff_hot and 3.3 V at 62.1 us. The
