@@ -689,8 +689,11 @@ energy between unequal valleys.
      - One regulation run a corner and VIN end with load steps to 150 and 40 uA, mismatch on
        the regulation bench at 150 uA, startup runs that end a few pulses after calibration,
        reltol 5e-4 in the whole-circuit decks, and ``latch_flip`` at fewer conditions.
-     - CI's CPU total, printed at the end of ``.ci/run``, and the cost report of every run
-       (``CI_COST``).
+     - CI's CPU total, printed at the end of ``.ci/run``, and the cost report of every run.
+       Run E2 (``.ci/run`` of e085ff0 on a clean clone): 239 CPU minutes and 43 minutes of
+       wall time on 8 cores, 2.43 million points against about 3.6 million. Still over
+       200 minutes, because the regulation deck stays at reltol 1e-4 (failures, reltol 5e-4
+       on the whole-circuit decks), so the item stays open as ``ci_cost``.
    * - DR54
      - high
      - The on-time's peak window is 1.6 to 2.4 mA, a ratio of 1.50. The rppd and MIM corners
@@ -706,7 +709,9 @@ energy between unequal valleys.
        regulation row.
      - The deck steps the load once the bursts into the resistor are recorded and stops after
        two bursts at each level. The planted faults aim at short benches.
-     - The cost report's largest run (``CI_LARGEST``).
+     - The cost report's largest runs in run E2: the idle record (294,381 points), then the
+       load-step run at ss_cold and 3.3 V (120,038 points, 11 minutes of wall time beside seven
+       other runs).
    * - DR56
      - medium
      - The carry rule (under two nominal steps at three sigma) lets a die that lands on a wide
@@ -726,7 +731,7 @@ energy between unequal valleys.
      - ``tests/test_cost.py``; the CPU total at the end of ``.ci/run``.
 
 The ``latch_flip`` row ran at all four combinations of the VIN and VLOGIC ends at each
-corner, twelve runs. Run Z1, ``signoff sim signoff/taubuck.toml latch_flip --corner
+corner, twelve runs. Run E1, ``signoff sim signoff/taubuck.toml latch_flip --corner
 tt,ss_cold,ff_hot`` on the circuits and latch bench of 288d3c5, gave the flip points below
 (uA). At every corner the highest flip point is at VIN 2.0 V with VLOGIC 1.08 V and the lowest
 at VIN 3.3 V with VLOGIC 1.32 V, so CI keeps those two ends as the rows
