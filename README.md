@@ -68,10 +68,10 @@ codes overlap rather than leave gaps.
 
 The limits are the specification's and the project's own rows, held at tt (3.0 V, 1.2 V,
 27 C), ss_cold (ss, 2.0 V, 1.08 V, 0 C, worst-case passives) and ff_hot (ff, 3.3 V, 1.32 V,
-70 C, best-case passives); rows that name a VIN range run at 2.0 and 3.3 V at each corner.
+70 C, best-case passives). Rows that name a VIN range run at 2.0 and 3.3 V at each corner.
 "Transistors" means every block on sg13_hv devices with the detector and the polarity latch as
 their extracted layouts (capacitance only) and every other block as its schematic with
-estimated wire loads; the logic is its RTL co-simulated in ngspice. Every row at every corner
+estimated wire loads. The logic is its RTL co-simulated in ngspice. Every row at every corner
 is in `doc/datasheet_rows.rst`, and the rows not met are in `signoff/pending`.
 
 Results of run E2, the `.ci/run` of commit e085ff0 on a clean clone with an empty HOME. It ended
@@ -110,7 +110,7 @@ from the comparator's `.noise` at about -90 dBV in band (`doc/datasheet.rst`).
 | Detector threshold on codes 0 and 31 (`trim_low`, `trim_high` of `signoff/zcd.toml`) | at most -11 mV; at least +4.5 mV | -16.2 to -12.8 mV; +5.3 to +8.3 mV | extracted layout, real bias |
 | Latch decision time, 0.3 V swing (`decision` of `signoff/polarity_latch.toml`) | at most 10 ns | 3.3 to 8.2 ns | extracted layout |
 
-CI cost in run E2: 239 CPU minutes from the OS (aim 200) and 43 minutes of wall time on 8 cores, over 151 runs and 2.43 million time points, of which 1.95 million are whole-circuit; the longest run is the idle record (294,381 points). What holds the rest is in `signoff/pending` (`ci_cost`).
+CI cost in run E2: 239 CPU minutes from the OS (aim 200) and 43 minutes of wall time on 8 cores, over 151 runs and 2.43 million time points, of which 1.95 million are whole-circuit. The longest run is the idle record (294,381 points). What holds the rest is in `signoff/pending` (`ci_cost`).
 
 ## Use
 
