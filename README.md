@@ -74,7 +74,7 @@ their extracted layouts (capacitance only) and every other block as its schemati
 estimated wire loads. The logic is its RTL co-simulated in ngspice. Every row at every corner
 is in `doc/datasheet_rows.rst`, and the rows not met are in `signoff/pending`.
 
-Results of run E2, the `.ci/run` of commit e085ff0 on a clean clone with an empty HOME. It ended
+Results of run E3, the `.ci/run` of commit e60700e on a clean clone with an empty HOME. It ended
 SIGNOFF PASS for `polarity_latch` and `zcd` and SIGNOFF OPEN for `taubuck`, whose one open row
 is `ontime_peak`, with its three planted faults caught. The noise of the output is estimated
 from the comparator's `.noise` at about -90 dBV in band (`doc/datasheet.rst`).
@@ -110,7 +110,7 @@ from the comparator's `.noise` at about -90 dBV in band (`doc/datasheet.rst`).
 | Detector threshold on codes 0 and 31 (`trim_low`, `trim_high` of `signoff/zcd.toml`) | at most -11 mV; at least +4.5 mV | -16.2 to -12.8 mV; +5.3 to +8.3 mV | extracted layout, real bias |
 | Latch decision time, 0.3 V swing (`decision` of `signoff/polarity_latch.toml`) | at most 10 ns | 3.3 to 8.2 ns | extracted layout |
 
-CI cost in run E2: 239 CPU minutes from the OS (aim 200) and 43 minutes of wall time on 8 cores, over 151 runs and 2.43 million time points, of which 1.95 million are whole-circuit. The longest run is the idle record (294,381 points). What holds the rest is in `signoff/pending` (`ci_cost`).
+CI cost in run E3: 217 CPU minutes from the OS (aim 200) and 40 minutes of wall time on 8 cores, over 151 runs and 2.43 million time points, of which 1.95 million are whole-circuit. The longest run is the idle record (294,381 points). What holds the rest is in `signoff/pending` (`ci_cost`).
 
 ## Use
 
