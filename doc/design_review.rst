@@ -745,6 +745,84 @@ ss_cold    +17.8            +2.4             +15.5            -4.3
 ff_hot     +3.5             -8.0             -2.0             -15.6
 =========  ===============  ===============  ===============  ===============
 
+Review of the on-time change
+----------------------------
+
+The on-time ramp is now divided onto a node compared with VREF by a comparator on VIN, whose
+latch turns SW1 off directly and lets SW2 close. A reader who had only the specification and
+the plan with this change worked cases through it without simulation and found the faults
+below (DR59 to DR65). Headroom of the comparator at 2.0 V and 0 C (0.42 V left for the tail
+against about 0.15 V needed), kick-back onto VREF (under 0.2 mV of mean shift), start-up from
+0 V, EN low in phase A, calibration pulses and a phase B that ends on the timeout were found
+sound. Run A0 is ``signoff sim signoff/taubuck.toml regulation --corner ff_hot --at vdd=3.3
+--at vlogic=1.08 --at temp=0,70 --at rload=6.5k`` on d873927 with the row of DR58 added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Status and cover
+   * - DR58
+     - high
+     - ff, 3.3 V, VLOGIC 1.08 V: the VLOGIC on-time inverter tripped early, 1.52 mA peaks,
+       58.66 to 59.57% efficiency (run A0).
+     - A VIN comparator against VREF turns SW1 off directly.
+     - Project row ``efficiency_low_vlogic``.
+   * - DR59
+     - high
+     - The lift of the trip grows by half from 0 to 70 C while RC hardly moves, so slow
+       passives at 70 C and 2.0 V reach about 2.47 mA and fast passives at 0 C and 3.3 V about
+       1.57 mA (estimate), a ratio of 1.57 against the window's 1.50.
+     - None to the row. The lift is kept, because it holds every sign-off corner in the window.
+     - Row ``ontime_peak`` at every corner and both VIN ends. ``make crossings`` (run C2 of
+       the crossing notes) gives 2.45 to 2.46 mA at ss_hot and 2.40 to 2.43 mA at
+       ff_passives_wcs, listed as ``crossing_ontime``.
+   * - DR60
+     - high
+     - Larger pulses at ss_cold and 2.0 V (about 8.5 mV each) take OUT to VREF after about 17
+       calibration pulses, after which clocks wait for the load, so enable to ``cal_done`` could
+       reach about 68 us.
+     - None. The startup runs calibrate in 41.8 to 42.8 us at ss_cold.
+     - Row ``calibration_time`` at every corner and both VIN ends.
+   * - DR61
+     - medium
+     - With SW1 off at the trip, SW2 waited for the sequencer and its shifter: 10 to 11 ns of
+       dead time at ss_cold and 14 to 15 pJ a pulse in SW2's body diode (``ontime`` bench).
+     - SW2 also closes on ``trip`` while ``sw1_held`` is high, 1.5 to 2.6 ns after SW1 opens.
+     - No row of its own. The efficiency rows, ``shoot_through`` and ``node_excursion``.
+   * - DR62
+     - high
+     - VLOGIC collapsing in phase A removes the comparator's bias, so ``trip`` never sets and
+       SW1 would stay on.
+     - None in the sequencer: without VLOGIC the SW1 shifter's weak pulls turn SW1 off, as
+       before the change, and ``sw1_held`` then releases the trip path to SW2.
+     - Later: the ``off_state`` bench (DR46), on the pending list.
+   * - DR63
+     - medium
+     - At ff_hot and 3.3 V, X passes an NMOS threshold about 29 ns into phase A, while the
+       comparator's bias takes 10 to 15 ns to come up with its outputs floating, so a pulse
+       could end at once.
+     - The comparator's output is held untripped until the latch is set, its first stage is
+       cleared while idle, and its bias and the set both wait for X above an NMOS threshold.
+     - Rows ``ontime_peak`` and ``phase_b``, where a pulse ended early shows as a low peak.
+   * - DR64
+     - low
+     - The plan's 1 pJ a pulse for the comparator leaves out its three branches and the
+       ``trip`` node: about 3 pJ, a point of efficiency.
+     - Bias only in the last half of the ramp, 3.4 pJ a pulse from VIN at ff_hot and 3.3 V
+       (``ontime`` bench, sequencer's VIN pin), and the plan's loss table corrected.
+     - The efficiency rows and ``efficiency_low_vlogic``.
+   * - DR65
+     - low
+     - About six more edges a pulse could add some 10% to the time points of a whole-circuit
+       run.
+     - None. Larger peaks mean fewer pulses a burst.
+     - CI's cost report and CPU total.
+
 Review runs
 -----------
 

@@ -6,6 +6,32 @@ Each failure met while building the circuit, with its cause and its fix.
 Whole circuit
 -------------
 
+Efficiency under 60% on fast devices with VLOGIC at 1.08 V
+   Into 6.5 kohm at ff and 3.3 V with VLOGIC at 1.08 V the whole circuit gave 59.57% at 0 C and
+   58.66% at 70 C (row ``efficiency_low_vlogic``, run A0 of the design review). Phase A ended
+   where the skewed inverter on ``x``, on VLOGIC, tripped: at 0.72 V with VLOGIC at 1.08 V and
+   0.84 V with 1.32 V at ff, 70 C and 3.3 V. The coil then peaked at 1.52 to 1.53 mA, about
+   13% under the 1.32 V figure, and each pulse carried a quarter less energy for nearly the same
+   fixed loss. The ramp is now divided onto ``mid`` and compared with VREF by a comparator on
+   VIN, whose latch turns SW1 off in the power stage directly (DR58). The first cuts of that
+   circuit met these faults, each run on the ``ontime`` bench or the regulation deck:
+
+   - The comparator took 14 to 33 ns, because its output had to fall 1.2 V from the tail. It
+     now rises from ground to the threshold of the next stage, on the VREF side.
+   - With SW1 off at the trip, SW2 still waited for the sequencer: 10 to 11 ns at ss_cold and
+     14 to 15 pJ a pulse in its body diode. SW2 now also closes on ``trip``. Qualified by
+     ``hs``, it opened again for 4 ns at ss_cold, where ``hs`` fell before the SW2 shifter was
+     set, so the qualifier is now ``hs_held``, which falls 10 to 40 ns after ``hs``. The
+     inverter that reads its slow node cost 2.4 pJ a pulse at ff_hot and 3.3 V until its
+     devices were made long.
+   - Biased through all of phase A, the comparator took about 4 pJ a pulse at ff_hot and
+     3.3 V from VIN. It is now biased only once X passes an NMOS threshold.
+   - Timestep too small: on the ``ontime`` bench at ff_cold at the trip, with 3 V edges on
+     ``c2`` and ``c3`` (MIM capacitors on both ended it), and in two whole-circuit runs at ff in
+     quiet stretches, at 31.6 us with ``pb`` floating 46 mV above VIN and ``c3`` high, and at
+     35.0 us with no node of the new circuit out of place. ``pb`` now carries a few nA, ``c2``
+     is held high until the latch is set and ``c1`` is cleared while idle.
+
 Efficiency under 60% at ff_hot and 3.3 V
    With the resized detector the 6.5 kohm run at ff_hot and 3.3 V gave 59.7% (run M1). SW1 had
    been sized for 10 ohm at ss_cold and 2.0 V, where its conduction loss is about 1.4 pJ a

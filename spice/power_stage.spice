@@ -29,7 +29,7 @@ C1 outb gnd 2f
 C2 out gnd 6f
 .ends ps_shift
 
-.subckt power_stage vin vlogic gnd lx out en hs_on ls_on sw2_off sample
+.subckt power_stage vin vlogic gnd lx out en hs_on ls_on sw2_off sample trip
 
 * ENABLE GATING
 XGH hs_on en hs_inb vlogic gnd ps_nand2
@@ -52,6 +52,7 @@ XCP clear hs_b vin vin sg13_hv_pmos w=0.5u l=1u ng=1    $ weak, trips near groun
 XCH clear hs_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XC2 clear g2 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
 XCD clear gd gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+XCK clear trip gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1     $ on-time trip
 C3 clear gnd 3f
 
 * SW1 DRIVER
@@ -65,9 +66,34 @@ C4 g1 gnd 20f                                           $ long gate line
 XS1P s1_hb g1 vin vin sg13_hv_pmos w=1u l=0.45u ng=1
 XS1N s1_hb vin gnd gnd sg13_hv_nmos w=0.5u l=4u ng=1    $ steady gate, a few uA
 XS1B s1_hb s1_high vin gnd ps_inv wp=4u wn=1u
-XN2 s1_high ls g2_b vin gnd ps_nand2 wp=4u wn=2u        $ drives the last stage alone
+* SW2 closes on the SW2 shifter being set, or on trip while sw1_held is high, so that it
+* follows SW1's early turn-off at the on-time trip without waiting for the sequencer. sw1_held
+* is high while SW1 is on and falls some 20 ns or more after it opens, which covers the few ns
+* in which the sequencer sets the SW2 shifter at ss_cold. It is taken from SW1's sensed gate,
+* not from hs, so that no load on hs moves the shifter on a VIN ramp, and without VLOGIC it
+* falls with SW1 and trip no longer holds SW2. The set is read from ls_b, a stage ahead of ls.
+* g2_b = not (s1_high and (ls_set or (trip and sw1_held))), driving the last stage alone
+XHP sw1_held s1_high vin vin sg13_hv_pmos w=1u l=0.45u ng=1
+XHN sw1_held s1_high gnd gnd sg13_hv_nmos w=0.3u l=6u ng=1  $ slow release
+XHC sw1_held gnd cap_cmim w=12u l=12u                   $ holds sw1_held against the kicks of s1_high
+XLE ls_b ls_set vin gnd ps_inv wp=2u wn=1u
+XN2A g2_b s1_high n2a gnd sg13_hv_nmos w=2u l=0.45u ng=1
+XN2L n2a ls_set gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+XN2T n2a trip n2t gnd sg13_hv_nmos w=2u l=0.45u ng=1
+XN2H n2t sw1_held gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+* sw1_held's devices sit on the rail side of their stacks, away from the swing of g2_b
+XP2A g2_b s1_high vin vin sg13_hv_pmos w=4u l=0.45u ng=1
+XP2T p2t trip vin vin sg13_hv_pmos w=4u l=0.45u ng=1
+XP2L g2_b ls_set p2t vin sg13_hv_pmos w=4u l=0.45u ng=1
+XP2H p2h sw1_held vin vin sg13_hv_pmos w=4u l=0.45u ng=1
+XP2M g2_b ls_set p2h vin sg13_hv_pmos w=4u l=0.45u ng=1
+XC2T n2t gnd cap_cmim w=2u l=2u
+XC2P p2t gnd cap_cmim w=2u l=2u
+XC2H p2h gnd cap_cmim w=2u l=2u
 XD2 g2_b g2 vin gnd ps_inv wp=40u wn=16u                $ 0.44 pF gate
 C5 g2 gnd 10f
+C8 n2a gnd 2f
+C9 ls_set gnd 2f
 
 * DAMPING SWITCH CONTROL
 * Ratioed: any pull-down wins over the long pull-up, which charges the MIM cap once hs_on,

@@ -1,4 +1,4 @@
-.subckt sequencer vlogic gnd ibias lx en cmp_low zc cal_mode cal_pulse sw2_off sample hs_on ls_on zcd_en strobe pulse_done timeout
+.subckt sequencer vin vlogic gnd ibias lx vref en cmp_low zc cal_mode cal_pulse sw2_off sample hs_on ls_on zcd_en strobe pulse_done timeout trip
 
 * BIAS
 XMB ibias ibias vlogic vlogic sg13_hv_pmos w=2u l=1u ng=1   $ 100 nA diode, unit source
@@ -73,12 +73,69 @@ XDN2 pulse_done enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 * ON-TIME RAMP
 * The resistor stays tied to LX, so it loads OUT by 1.2 uA in phase C.
 * rppd is used for its 10% spread and flat temperature curve, and its length is held down because its distributed capacitance slows the ramp.
-* X is free in phase B, where it follows LX toward ground, so the trip cannot race the hold.
+* XCT1 and XCT2 divide X onto mid, which is compared with VREF, so X trips near 1.1 V. From a
+* ground start that level puts the peak current within a few percent at 2.0 and 3.3 V, and
+* it follows neither VLOGIC nor the device corner.
 XRT lx x gnd rppd w=0.5u l=973u                         $ 500 kohm
-XCT x gnd cap_cmim w=17u l=17u                          $ sets the on-time
+XCT1 x mid cap_cmim w=18.45u l=18.45u                   $ 0.55 of X onto mid
+XCT2 mid gnd cap_cmim w=16.8u l=16.8u                   $ with XCT1 sets the on-time
 XMR x vn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1         $ holds X low outside phases A and B
-XIXP xb x vlogic vlogic sg13_hv_pmos w=4u l=0.45u ng=1  $ trips near 0.65 V
-XIXN xb x gnd gnd sg13_hv_nmos w=0.5u l=2u ng=1
+XMR2 mid vn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+
+* ON-TIME COMPARATOR
+* On VIN and biased only in phase A once X is above an NMOS threshold, about the last half of
+* the ramp. nb is fed all the time and XON3 keeps pb from floating, so the tail is up within about
+* 10 ns, and tripb cuts it off as soon as the latch is set.
+XOS nb ibias vlogic vlogic sg13_hv_pmos w=2u l=1u ng=1      $ 100 nA, always on
+XON1 nb nb gnd gnd sg13_hv_nmos w=1u l=1u ng=1
+XON2 ns nb gnd gnd sg13_hv_nmos w=20u l=1u ng=1             $ 2 uA
+XON3 pb nb gnd gnd sg13_hv_nmos w=0.5u l=10u ng=1           $ a few nA, so pb never floats
+XONS pb hs_on nsx gnd sg13_hv_nmos w=2u l=0.45u ng=1
+XONX nsx x ns gnd sg13_hv_nmos w=2u l=0.45u ng=1            $ never starves XON2 at the trip
+XCNX nsx gnd cap_cmim w=2u l=2u
+XCNS ns gnd cap_cmim w=2u l=2u
+XOP1 pb pb vin vin sg13_hv_pmos w=2u l=1u ng=1
+XPU pb tripb vin vin sg13_hv_pmos w=1u l=0.45u ng=1
+XOP2 tail pb vin vin sg13_hv_pmos w=2u l=1u ng=1
+XCTL tail gnd cap_cmim w=2u l=2u
+* The tail current through XRS shifts the trip up by 25 mV at tt. The shift follows the bias
+* current, small at ss_cold and large at ff_hot, and so offsets part of the RC spread.
+XCA da mid tail vin sg13_hv_pmos w=2u l=0.5u ng=1
+XCB c1 vref tailr vin sg13_hv_pmos w=2u l=0.5u ng=1
+XRS tail tailr gnd rppd w=0.5u l=48u                    $ 25 kohm
+XCTR tailr gnd cap_cmim w=2u l=2u
+* c1 rests at ground and only has to rise to the threshold of XC2N, which is faster than a
+* fall from the tail. Until the latch is set, XC2P holds c2 high, so the comparator starts
+* each pulse untripped while its bias is still coming up.
+XCL1 da da gnd gnd sg13_hv_nmos w=0.5u l=1u ng=1
+XCL2 c1 da gnd gnd sg13_hv_nmos w=0.5u l=1u ng=1
+XC1R c1 vn gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XOP3 c2 pb vin vin sg13_hv_pmos w=2u l=1u ng=1
+XC2N c2 c1 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XC2P c2 trip vin vin sg13_hv_pmos w=0.3u l=4u ng=1
+XC2K c2 trip gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XC3P c3 c2 vin vin sg13_hv_pmos w=1u l=0.45u ng=1
+XC3N c3 c2 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+* MIM on c2 and c3 slows their 3 V edges, where a 2 ns step otherwise lost Newton at ff_cold
+XCC2 c2 gnd cap_cmim w=2u l=2u
+XCC3 c3 gnd cap_cmim w=2u l=2u
+
+* TRIP LATCH
+* trip turns SW1 off in the power stage directly, and xb tells the pulse state afterwards.
+* XSE lets the set through only with X above an NMOS threshold, as the bias does. The latch is
+* cleared while idle, and XCTU lifts trip with VIN, so a VIN ramp without VLOGIC leaves SW1 off.
+XSN tripb c3 sx gnd sg13_hv_nmos w=2u l=0.45u ng=1
+XSE sx x gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+XCSX sx gnd cap_cmim w=2u l=2u
+XRN trip vn gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1
+XQP1 trip tripb vin vin sg13_hv_pmos w=0.5u l=1u ng=1
+XQP2 tripb trip vin vin sg13_hv_pmos w=0.5u l=1u ng=1
+XQN1 trip tripb gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1        $ weak hold
+XQN2 tripb trip gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1        $ weak hold
+XCTU vin trip cap_cmim w=2u l=2u
+XIXP xb trip vlogic vlogic sg13_hv_pmos w=1u l=0.45u ng=1    $ down-shift, input swings to VIN
+XIXN xb trip gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XCXB xb gnd cap_cmim w=2u l=2u                               $ trip edges would kick xb past VLOGIC
 
 * BLANKING AND TIMEOUT
 * Both ramps are fed from ls_on, so they draw nothing outside phase B.
@@ -176,4 +233,14 @@ C13 d1 gnd 2f
 C14 s1 gnd 2f
 C15 aq gnd 2f
 C16 dn gnd 2f
+C17 mid gnd 3f
+C18 c1 gnd 2f
+C19 c2 gnd 2f
+C20 c3 gnd 2f
+C21 da gnd 2f
+C22 trip gnd 5f
+C23 tripb gnd 2f
+C24 pb gnd 3f
+C25 tail gnd 3f
+C26 nb gnd 3f
 .ends sequencer

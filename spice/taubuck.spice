@@ -2,9 +2,9 @@
 .subckt taubuck vin vlogic gnd lx out vref clk en cal_done trim4 trim3 trim2 trim1 trim0
 
 * POWER PATH
-Xpower vin vlogic gnd lx out en_i hs_on ls_on sw2_off sample power_stage
-Xseq vlogic gnd ibias_seq lx run cmp_low zc cal_mode cal_pulse sw2_off sample hs_on ls_on zcd_en strobe
-+ pulse_done timeout sequencer
+Xpower vin vlogic gnd lx out en_i hs_on ls_on sw2_off sample trip power_stage
+Xseq vin vlogic gnd ibias_seq lx vref run cmp_low zc cal_mode cal_pulse sw2_off sample hs_on ls_on zcd_en strobe
++ pulse_done timeout trip sequencer
 
 * SENSING
 Xbias vin vlogic gnd en_i ibias_cmp ibias_zcd ibias_seq bias_ok bias

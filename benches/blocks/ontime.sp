@@ -9,7 +9,7 @@ Vlog vlogic 0 pwl(0 0 0.5u {vlogic})
 * comparator then asks for a burst of pulses, as in regulation.
 Ven en_s 0 pwl(0 0 0.6u 0 0.602u {vlogic})
 Vrun run_s 0 pwl(0 0 3.0u 0 3.002u {vlogic})
-Vcmp cmp_s 0 pwl(0 0 3.3u 0 3.302u {vlogic} 5.4u {vlogic} 5.402u 0)
+Vcmp cmp_s 0 pwl(0 0 3.3u 0 3.302u {vlogic} 5.8u {vlogic} 5.802u 0)
 Rin1 en_s en 1k
 Rin6 run_s run 1k
 * driver outputs and wires: without them each 1 kohm source sees only gate capacitance
@@ -26,11 +26,16 @@ Rt2 trim2 0 1k
 Rt1 trim1 0 1k
 Rt0 trim0 0 1k
 
+* VREF as the SoC gives it, for the on-time comparator
+Vref_src vref_src 0 0.6
+Rref vref_src vref 10k
+Cref vref 0 2p
+
 * CELLS UNDER TEST
 XB vin vlogic 0 en ibias_cmp ibias_zcd ibias_seq bias_ok bias
 XZ vin vlogic 0 ibias_zcd lx zcd_en trim4 trim3 trim2 trim1 trim0 zc zcd
-XSQ vlogic 0 ibias_seq lx run cmp_low zc cal_mode cal_pulse sw2_off sample hs_on ls_on zcd_en strobe pulse_done timeout sequencer
-XPS vin vlogic 0 lx out en hs_on ls_on sw2_off sample power_stage
+XSQ vin vlogic 0 ibias_seq lx vref run cmp_low zc cal_mode cal_pulse sw2_off sample hs_on ls_on zcd_en strobe pulse_done timeout trip sequencer
+XPS vin vlogic 0 lx out en hs_on ls_on sw2_off sample trip power_stage
 XPcmp ibias_cmp ibias_cmp vin vin sg13_hv_pmos w=2u l=4u
 XL vin vlogic 0 lx strobe cal_mode late polarity_latch
 Xlin_late late_l late vlogic 0 sg13g2_buf_1
@@ -49,7 +54,7 @@ Ctmo timeout 0 5f
 Cok bias_ok 0 5f
 
 .options method=gear reltol=1e-4
-.tran 1n 6.2u 0 2n
+.tran 1n 6.6u 0 2n
 .control
 run
 

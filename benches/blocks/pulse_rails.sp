@@ -25,11 +25,16 @@ Rt2 trim2 0 1k
 Rt1 trim1 0 1k
 Rt0 trim0 0 1k
 
+* VREF as the SoC gives it, for the on-time comparator
+Vref_src vref_src 0 0.6
+Rref vref_src vref 10k
+Cref vref 0 2p
+
 * CELLS UNDER TEST
 XB vin vlogic 0 en ibias_cmp ibias_zcd ibias_seq bias_ok bias
 XZ vin vlogic 0 ibias_zcd lx zcd_en trim4 trim3 trim2 trim1 trim0 zc zcd
-XSQ vlogic 0 ibias_seq lx run cmp_low zc cal_mode cal_pulse sw2_off sample hs_on ls_on zcd_en strobe pulse_done timeout sequencer
-XPS vin vlogic 0 lx out en hs_on ls_on sw2_off sample power_stage
+XSQ vin vlogic 0 ibias_seq lx vref run cmp_low zc cal_mode cal_pulse sw2_off sample hs_on ls_on zcd_en strobe pulse_done timeout trip sequencer
+XPS vin vlogic 0 lx out en hs_on ls_on sw2_off sample trip power_stage
 XPcmp ibias_cmp ibias_cmp vin vin sg13_hv_pmos w=2u l=4u
 
 * INDUCTOR, OUTPUT AND LOADS
