@@ -11,7 +11,10 @@ Iload out 0 {iload}
 * guards against a runaway run.
 * ngspice cuts trtol to 1 once an XSPICE device is present, which nearly doubles the points
 * of each pulse; xtrtol restores the usual truncation tolerance.
-.options method=gear reltol=5e-4 klu xtrtol=7
+* reltol 2e-4 completes at every corner and VIN end: at 5e-4 the runs at tt and ff_hot, 3.3 V
+* stop with timestep too small at the on-time comparator's trip in calibration (14.5 and
+* 23.4 us), and at 1e-4 the run at ff_hot, 2.0 V stops at 32.3 us.
+.options method=gear reltol=2e-4 klu xtrtol=7
 .csparam point_budget={points}
 .csparam pulse_count={pulses}
 .csparam clock_high={vlogic}

@@ -21,9 +21,14 @@ Efficiency under 60% on fast devices with VLOGIC at 1.08 V
    - With SW1 off at the trip, SW2 still waited for the sequencer: 10 to 11 ns at ss_cold and
      14 to 15 pJ a pulse in its body diode. SW2 now also closes on ``trip``. Qualified by
      ``hs``, it opened again for 4 ns at ss_cold, where ``hs`` fell before the SW2 shifter was
-     set, so the qualifier is now ``hs_held``, which falls 10 to 40 ns after ``hs``. The
-     inverter that reads its slow node cost 2.4 pJ a pulse at ff_hot and 3.3 V until its
-     devices were made long.
+     set; a held copy of ``hs`` then loaded ``hs`` and moved the SW2 shifter while VIN ramped,
+     so that SW2 switched for 391 to 515 ns before the reset released (``por_switching`` at
+     ss_cold). The qualifier is now ``sw1_held``, taken from SW1's sensed gate in the power
+     stage, which falls some 20 ns or more after SW1 opens.
+   - In the first cut of that gate a node of the whole circuit fell to -537.8 mV at ff_hot and
+     3.3 V (``node_excursion``, limit -150 mV), between stacked devices of SW2's gate. The held
+     signal's devices now sit on the rail side of their stacks, away from the swing of
+     ``g2_b``, and the inner stack nodes carry small MIM capacitors.
    - Biased through all of phase A, the comparator took about 4 pJ a pulse at ff_hot and
      3.3 V from VIN. It is now biased only once X passes an NMOS threshold.
    - Timestep too small: on the ``ontime`` bench at ff_cold at the trip, with 3 V edges on
@@ -31,6 +36,17 @@ Efficiency under 60% on fast devices with VLOGIC at 1.08 V
      quiet stretches, at 31.6 us with ``pb`` floating 46 mV above VIN and ``c3`` high, and at
      35.0 us with no node of the new circuit out of place. ``pb`` now carries a few nA, ``c2``
      is held high until the latch is set and ``c1`` is cleared while idle.
+
+Timestep too small in the startup deck at the on-time comparator's trip
+   With the on-time comparator in place, the startup deck at reltol 5e-4 stopped with timestep
+   too small at tt and 3.3 V (14.5 us) and at ff_hot and 3.3 V (23.4 us), both in calibration at
+   the comparator's trip, where ``c2`` falls from VIN by 0.4 to 0.5 V in one 2 ns step while
+   ``c1`` rises and ``trip`` is kicked 22 mV below ground. The regulation deck, at 1e-4,
+   completed at every corner. At 1e-4 the startup deck stopped at ff_hot and 2.0 V (32.3 us); at
+   2e-4 it completes at all six runs with the same codes and calibration times as the runs that
+   completed at 5e-4, for about a quarter more points. A fourfold MIM on ``c2`` completed at tt
+   but stopped at ff_hot and 3.3 V at 31.2 us, so the deck now runs at 2e-4; a comparator whose
+   second stage swings less is the mend in the circuit.
 
 Efficiency under 60% at ff_hot and 3.3 V
    With the resized detector the 6.5 kohm run at ff_hot and 3.3 V gave 59.7% (run M1). SW1 had
