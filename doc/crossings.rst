@@ -202,40 +202,41 @@ burst must stay within 1.6 to 2.4 mA (row ``ontime_peak``). Over a pulse no inte
 the power stage or the sequencer may fall below -150 mV (row ``node_excursion``) or rise more
 than 150 mV above its own rail (row ``node_excursion_high``). The rows sweep VIN over 2.0 and
 3.3 V at each sign-off corner. A crossing fixes its own VIN, so each bench was run once at
-each of the six crossings, at the VIN of the corner. Both benches run on the schematics.
+each of the nine corners, at the VIN of the corner. Both benches run on the schematics.
 
-The figures are from commit 1cdd779, one run for each bench and corner, three runs at a time
-on one thread each::
+The figures are from run C2, on the tree of commit 7f0bdd5, where the on-time ramp is divided
+onto a node compared with VREF by a comparator on VIN. It ran the two benches and
+``latch_flip`` once at each of the nine corners, at the corner's own VIN and VLOGIC::
 
-    signoff sim configs/crossings.toml BENCH --corner CORNER --at vdd=VIN -j 1 --out build/signoff/cross_BENCH_CORNER
+    signoff sim configs/crossings.toml ontime pulse_rails latch_flip --corner tt,ss_cold,ff_hot,ss_cold_3v3,ff_hot_2v0,ss_hot,ff_cold,ff_passives_wcs,ss_passives_bcs -j 8
 
-Every one of the 12 runs completed. Figures outside their row are marked with an asterisk.
+Every one of the 27 runs completed. Figures outside their row are marked with an asterisk.
 
-=================  =====  ======  ================  ========  ==========  =========  =========
-Corner             VIN    VLOGIC  Peak (mA)         On-time   Wait (ns)   Node low   Node high
-                                                    (ns)                  (mV)       (mV)
-=================  =====  ======  ================  ========  ==========  =========  =========
-ss_cold_3v3        3.3 V  1.32 V  2.402 to 2.419*   91.0      374 to 402  -71.5      92.1
-ff_hot_2v0         2.0 V  1.08 V  1.300 to 1.356*   94.4      120 to 123  -66.6      79.4
-ss_hot             2.0 V  1.32 V  2.167 to 2.169    159.4     265 to 282  -82.1      84.0
-ff_cold            3.3 V  1.08 V  1.536 to 1.591*   57.2      169 to 174  -67.2      77.1
-ff_passives_wcs    3.3 V  1.08 V  2.083 to 2.100    79.1      210 to 222  -49.9      60.7
-ss_passives_bcs    2.0 V  1.32 V  1.524 to 1.539*   111.0     212 to 219  -88.2      108.8
-=================  =====  ======  ================  ========  ==========  =========  =========
+=================  =====  ======  ================  ========  ==========  =========  =========  ==========
+Corner             VIN    VLOGIC  Peak (mA)         On-time   Wait (ns)   Node low   Node high  Latch flip
+                                                    (ns)                  (mV)       (mV)       (uA)
+=================  =====  ======  ================  ========  ==========  =========  =========  ==========
+tt                 3.0 V  1.20 V  2.007 to 2.040    89.9      226 to 237  -94.5      87.3       -3.4
+ss_cold            2.0 V  1.08 V  2.333 to 2.334    179.0     421 to 450  -99.3      66.8       +17.6
+ff_hot             3.3 V  1.32 V  1.798 to 1.816    69.7      124 to 128  -107.1     92.9       -14.8
+ss_cold_3v3        3.3 V  1.32 V  2.380 to 2.393    93.5      375 to 404  -94.1      98.2       -4.0
+ff_hot_2v0         2.0 V  1.08 V  1.741 to 1.795    131.3     122 to 125  -81.1      75.2       +3.7
+ss_hot             2.0 V  1.32 V  2.450 to 2.460*   186.3     268 to 285  -85.6      83.6       +5.8
+ff_cold            3.3 V  1.08 V  1.697 to 1.751    67.1      169 to 175  -90.6      100.8      -7.1
+ff_passives_wcs    3.3 V  1.08 V  2.404 to 2.429*   95.5      212 to 224  -80.8      94.3       +1.0
+ss_passives_bcs    2.0 V  1.32 V  1.698 to 1.705    128.2     213 to 221  -97.6      105.4      -1.8
+=================  =====  ======  ================  ========  ==========  =========  =========  ==========
 
 The peak is ``ipk_ma`` over the three pulses. The on-time is ``ton_ns`` of the first pulse,
 from ``hs_on`` rising to ``hs_on`` falling. The wait is ``wait_ns`` and ``wait2_ns``, from
 ``pulse_done`` to the next pulse. The node columns are ``node_low_mv`` and ``node_high_mv``
-of ``python3 -m taubuck.rails xps xsq``. The lowest node is ``xps.hs_b`` at three crossings,
-and the node highest above its rail is ``xsq.sdb`` at all six.
-
-For comparison, run S2 (the ``.ci/run`` of b1a4a8b) gave peaks of 1.66 to 1.94 mA at tt, 2.06 and 2.43 mA at
-ss_cold and 1.59 to 1.78 mA at ff_hot, and nodes within -105 to +98 mV, over both VIN ends.
+of ``python3 -m taubuck.rails xps xsq``. The latch flip is ``latch_flip_ua`` of the
+``latch_flip`` bench, whose rows hold it within +-20 uA.
 
 What fails
 ----------
 
-One finding at the sign-off corners misses its target, and the on-time peak misses at four
+One finding at the sign-off corners misses its target, and the on-time peak misses at two
 crossings. The comparator's finding at the crossings has been mended.
 
 - **Comparator delay at ss_cold_3v3 (mended).** The fall delay was 2.57 us against 2.5 us,
@@ -245,26 +246,14 @@ crossings. The comparator's finding at the crossings has been mended.
 - **Detector current at ff_hot (sign-off).** The mean VIN current while the detector is on
   is 10.02 uA at code 31 against its 10 uA budget, and 9.99 uA at ff_passives_wcs. The resize
   raised it by about 1.1 uA at tt, 250 nA of which is the doubled PD current.
-- **On-time peak at ff_hot_2v0 (not mended).** The three pulses peak at 1.30 to 1.36 mA
-  against 1.6 mA, 19% under, where ff_hot at 2.0 V gave 1.59 mA in run S2. The two corners
-  differ only in VLOGIC. The trip of the on-time ramp is set by the skewed inverter on ``x``
-  (``XIXP``, ``XIXN``), which runs from VLOGIC. We ran the ff_hot_2v0 deck that signoff
-  generated twice more as scratch runs, at VLOGIC 1.08 and 1.32 V, and read ``v(xsq.x)``
-  where ``xsq.xb`` falls through VLOGIC/2. The run at 1.08 V repeated the figures above
-  exactly. The trip was 0.69 V at 1.08 V and 0.82 V at 1.32 V, the time from ``hs_on`` rising
-  to the trip fell from 111 to 89 ns, as RC ln(VIN/(VIN - Vt)) gives for these levels at
-  2.0 V, and the peak at 1.32 V was 1.59 to 1.64 mA. The sign-off corners pair the short RC
-  of bcs passives (-19%) with the high VLOGIC, which hides this term. ff_hot_2v0 adds the low
-  VLOGIC and the low VIN to the short RC.
-- **On-time peak at three more crossings (not mended).** ss_passives_bcs (1.52 to 1.54 mA)
-  and ff_cold (1.54 to 1.59 mA) also carry bcs passives, the first with the low VIN and the
-  second with the low VLOGIC. ss_cold_3v3 (2.402 to 2.419 mA) is the sign-off miss of ss_cold at 3.3 V (2.43 mA) with
-  VLOGIC at the other end.
-
-The mend we propose is the OUT-referenced trip of DR16, with its 0.3 V threshold taken from
-the bias rather than from VLOGIC, which removes the VLOGIC and VIN terms. It leaves the rppd
-and MIM corners, which alone move RC by +21% and -19% and so span about 1.62 to 2.42 mA
-around a 2 mA center. The row can then be met only with nothing else spreading the peak.
+- **On-time peak at ss_hot and ff_passives_wcs (not mended).** The three pulses peak at
+  2.450 to 2.460 mA at ss_hot and 2.404 to 2.429 mA at ff_passives_wcs, against at most
+  2.4 mA. Both pair the long RC of wcs passives (+21%) with 70 C, where the comparator's tail
+  current, and with it the lift of the trip through ``XRS``, is largest, while RC hardly moves
+  with temperature (DR59 of the design review). The crossings with bcs passives now hold the
+  row: 1.697 mA at ff_cold and 1.741 mA at ff_hot_2v0, where the trip on VLOGIC gave 1.54 and
+  1.30 mA before. The rppd and MIM corners alone move RC by +21% and -19%, so the row can be
+  held at every crossing only with the lift no longer growing with temperature.
 
 The first detector missed its span at ss_cold_3v3 (-9.9 to +3.8 mV) and ss_cold (+3.6 mV at
 code 31), and its delay at ff_hot_2v0 (30.3 ns at code 0) and ff_hot (15.8 ns at code 16).
@@ -281,11 +270,12 @@ What drifts
 - **Comparator center and start-up offset.** Over the crossings the center spans 2.4 to
   4.9 mV and the offset 84.7 to 116.4 mV, against 3.2 to 4.0 mV and 90.6 to 110.9 mV at the
   sign-off corners.
-- **Sequencer wait at ff_hot_2v0.** The wait after a pulse is 120 to 123 ns, below the
-  129 to 137 ns of ff_hot given in ``signoff/pending`` (row ``sequencer_wait``). Its ramp
-  also ends at an inverter on VLOGIC. We did not check whether that explains the difference.
-- **Highest node at ss_passives_bcs.** ``xsq.sdb`` rises 108.8 mV above its rail, against
-  at most 98 mV at the sign-off corners in run S2 and the 150 mV of the row.
+- **Sequencer wait at ff_hot_2v0.** The wait after a pulse is 122 to 125 ns, against 124
+  to 128 ns at ff_hot in run C2 and the 250 ns +-30% of ``signoff/pending`` (row
+  ``sequencer_wait``). Its ramp ends at an inverter on VLOGIC. We did not check whether that
+  explains the difference.
+- **Highest node at ss_passives_bcs and ff_cold.** A node rises 105.4 and 100.8 mV above its
+  rail, against at most 98.2 mV at the other corners of run C2 and the 150 mV of the row.
 
 Note that the detector deck's DC sweep starts at -20 mV. A corner that moved code 0 below it
 would fail its measure and void the whole detector run. The lowest code 0 is -15.6 mV at
@@ -298,12 +288,13 @@ corner, and the crossings stay below 5.2 ns.
 What was not run
 ----------------
 
-- ``ontime`` and ``pulse_rails`` at the sign-off corners, at the other VIN end of each
-  crossing, and through ``make crossings``, which now includes them at all nine corners.
+- ``ontime``, ``pulse_rails`` and ``latch_flip`` at the other VIN end of each corner (run C2
+  takes the corner's own VIN), and the other benches of ``make crossings`` on the tree of
+  run C2.
 - The whole-circuit benches, whose cost CI's cost report gives.
 - Mismatch at the crossings. Every run is one sample with seed 1, and the detector's 30
   mismatch samples are at tt only.
 - The crossings with VLOGIC at the same end as the sign-off corner, such as ss_cold_3v3 at
   1.08 V. The runs with one value changed show that the comparator and detector shifts follow
-  VIN, not VLOGIC. The on-time peak does follow VLOGIC (see What fails).
+  VIN, not VLOGIC. The on-time trip is referred to VREF and no longer follows VLOGIC.
 - The detector with its real bias, which its deck takes now, at the crossings.

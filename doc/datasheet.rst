@@ -9,7 +9,7 @@ zero-crossing detector, so that SW2 opens at zero inductor current with its loop
 offset included: a polarity latch reads the switch node a few ns after SW2 opens, and a
 successive-approximation search with a majority of five votes a bit sets a 5-bit trim.
 
-Every figure below names the run that made it. Run E3 is the ``.ci/run`` of commit e60700e on
+Every figure below names the run that made it. Run E5 is the ``.ci/run`` of commit 7f0bdd5 on
 a clean clone with an empty HOME. Runs named otherwise are described where they are used.
 
 The block diagram, the phases of a pulse and the ports are in the README.
@@ -37,41 +37,42 @@ Electrical characteristics
 --------------------------
 
 The table holds every row of the specification and the project's own rows, with the range of
-the row's figures at each corner in run E3. "transistors, core extracted" means the whole
+the row's figures at each corner in run E5. "transistors, core extracted" means the whole
 circuit or a block bench with the detector and the polarity latch as their extracted layouts
 (capacitance only) and every other block as its schematic with estimated wire loads. "model"
 is the real-number model below, with its parameters from block benches at the same corner and
 VIN. The mismatch rows (``valley_mismatch``, ``zcd_current_mismatch``) cover eight fixed-seed
 samples of the regulation bench at tt and 150 uA. The ``valley`` row takes the worst valley over
 the bursts after a step to a total load of 150 uA and after a further step to 40 uA, two or more
-bursts at each level, in the same run that gives the 6.5 kohm rows. In run E3 those valleys are
--4.4 to -2.2 mV at 150 uA and -1.8 to -0.7 mV at 40 uA.
+bursts at each level, in the same run that gives the 6.5 kohm rows. In run E5 those valleys are
+-4.5 to -2.1 mV at 150 uA and -1.8 to -0.7 mV at 40 uA.
 
 .. include:: datasheet_rows.rst
 
 Rows that are not met
 ---------------------
 
-``ontime_peak`` misses at ss_cold and 3.3 V (2.43 mA against at most 2.4 mA) and at ff_hot and
-2.0 V (1.59 mA against at least 1.6 mA) in run E3. The on-time RC follows the kit's rppd and MIM corners (+21% and -19%), and the trip
-of the on-time inverter follows VLOGIC. An on-time trip referred to OUT (DR16) is the mend, not
-built. The other items of the pending list (``signoff/pending``) are checks the project added
-and has not built, or figures of its own reviews, listed there with their reasons. Among them,
-the detector draws 19.9 uA from VIN while on at ff_hot, with the bias block's own current, against a 10 uA budget
-(``zcd_supply``), and the trim's widest step can leave SW2 opening near +214 uA on an unlucky
-die (``zcd_step_gap``, DR34).
+Every row of the specification and every project row is met at each sign-off corner and VIN
+end in run E5. The items of the pending list (``signoff/pending``) are checks the project added
+and has not built, misses at the corner crossings, or figures of its own reviews, listed there
+with their reasons. Among them, the on-time peak reaches 2.460 mA at ss_hot and 2.429 mA at
+ff_passives_wcs, two crossings outside the sign-off corners (``crossing_ontime``), the
+detector draws 19.9 uA from VIN while on at ff_hot, with the bias block's own current, against
+a 10 uA budget (``zcd_supply``), the trim's widest step can leave SW2 opening near +214 uA on
+an unlucky die (``zcd_step_gap``, DR34), and CI takes more than its 200 CPU minutes
+(``ci_cost``).
 
 Main curves
 -----------
 
 The curves come from the model with the parameters of the model bench at tt (``make plots``,
-run P: ``signoff sim signoff/taubuck.toml model --corner tt`` and ``python3 -m taubuck.plots``
-on commit 61fb932).
+run P2: ``signoff sim signoff/taubuck.toml model --corner tt`` and ``python3 -m taubuck.plots``
+on the circuit of commit 7f0bdd5).
 
 .. figure:: efficiency.png
 
    Efficiency against load at VIN 2.0 and 3.3 V, counting VIN and VLOGIC power. The squares
-   are the whole circuit on transistors into 6.5 kohm at tt (run T2), where the model gives
+   are the whole circuit on transistors into 6.5 kohm at tt (run E5), where the model gives
    the agreement row's gap (table above).
 
 .. figure:: startup.png
@@ -143,7 +144,7 @@ Calibration logic
 
 ``cal_ctrl`` is synthesisable SystemVerilog on sg13g2_stdcell. The stock OpenROAD flow
 (``flow/run.py``) places and routes it, and it is then timed with one corner at a time (slow
-1.08 V 125 C and fast 1.32 V -40 C Liberty) with a 5% derate. In run E3 it has 321 cells
+1.08 V 125 C and fast 1.32 V -40 C Liberty) with a 5% derate. In run E5 it has 321 cells
 besides fillers on a core of 9,859 um2. The worst setup slack (199.6 ns) is that of the 200 ns
 bound on the asynchronous EN, and the worst hold slack is 0.179 ns at the fast corner. The
 flow's parasitics are one nominal extraction, used at both corners. Its bench around the model

@@ -487,11 +487,9 @@ and the span with a 3 sigma offset were found sound.
      - Run the bench at the crossings. The sign-off corners already pair the fast devices with
        the fast passives and the slow ones with the slow, so a reversed pair moves the flip
        toward the middle.
-     - ``latch_flip`` at the crossings (``configs/crossings.toml``, one run each at the corner's
-       VIN and VLOGIC): -0.2 uA at ff_passives_wcs, -3.7 uA at ss_passives_bcs, -7.5 uA at
-       ss_cold_3v3, +2.0 uA at ff_hot_2v0 and +5.2 uA at ss_hot. At ff_cold the run stopped with
-       timestep too small at 0.41 us, while the rails ramp, and gave no figure
-       (``crossing_latch_flip`` on the pending list).
+     - ``latch_flip`` at the nine corners of ``configs/crossings.toml``, one run each at the
+       corner's VIN and VLOGIC (run C2 of Block benches at the corner crossings): -14.8 uA
+       at ff_hot to +17.6 uA at ss_cold, and -7.1 to +5.8 uA at the six crossings.
    * - DR37
      - low
      - At the start of a pulse, could ``se`` fall before ``sdb`` rises and glitch the strobe?
@@ -778,15 +776,16 @@ sound. Run A0 is ``signoff sim signoff/taubuck.toml regulation --corner ff_hot -
        passives at 70 C and 2.0 V reach about 2.47 mA and fast passives at 0 C and 3.3 V about
        1.57 mA (estimate), a ratio of 1.57 against the window's 1.50.
      - None to the row. The lift is kept, because it holds every sign-off corner in the window.
-     - Row ``ontime_peak`` at every corner and both VIN ends. ``make crossings`` (run C2 of
-       the crossing notes) gives 2.45 to 2.46 mA at ss_hot and 2.40 to 2.43 mA at
+     - Row ``ontime_peak`` at every corner and both VIN ends. Run C2 of Block benches at the
+       corner crossings gives 2.450 to 2.460 mA at ss_hot and 2.404 to 2.429 mA at
        ff_passives_wcs, listed as ``crossing_ontime``.
    * - DR60
      - high
      - Larger pulses at ss_cold and 2.0 V (about 8.5 mV each) take OUT to VREF after about 17
        calibration pulses, after which clocks wait for the load, so enable to ``cal_done`` could
        reach about 68 us.
-     - None. The startup runs calibrate in 41.8 to 42.8 us at ss_cold.
+     - None. The startup runs calibrate in 39.8 and 41.8 us at ss_cold (run E5, the
+       ``.ci/run`` of 7f0bdd5).
      - Row ``calibration_time`` at every corner and both VIN ends.
    * - DR61
      - medium
@@ -821,7 +820,10 @@ sound. Run A0 is ``signoff sim signoff/taubuck.toml regulation --corner ff_hot -
      - About six more edges a pulse could add some 10% to the time points of a whole-circuit
        run.
      - None. Larger peaks mean fewer pulses a burst.
-     - CI's cost report and CPU total.
+     - CI's cost report and CPU total. Side by side on one machine, the three regulation runs
+       at tt took 188,220 points and 1,420 s on 29cc90c against 199,394 and 1,347 s on
+       d873927. The startup deck needs reltol 2e-4 (design failures), about a quarter more
+       points than 5e-4.
 
 Review runs
 -----------

@@ -23,8 +23,8 @@ from taubuck.model import CAPACITANCE, MODEL_SOURCES, ROOT, optional  # noqa: E4
 LOADS_UA = (20, 40, 60, 92, 120, 150, 200)
 FIGURE_SIZE = (5.0, 3.2)
 
-# Efficiency of the whole circuit on transistors into 6.5 kohm at tt (run T2)
-TRANSISTOR_TT = {2.0: 83.3, 3.3: 69.2}
+# Efficiency of the whole circuit on transistors into 6.5 kohm at tt (run E5)
+TRANSISTOR_TT = {2.0: 84.4, 3.3: 69.3}
 
 
 def finish(figure, axes, xlabel, ylabel, title, path):
@@ -68,7 +68,7 @@ def efficiency_curve(program, runs, folder, output):
             values.append(spectrum.efficiency(waves, 2e-3, 6e-3, CAPACITANCE))
         axes.plot(LOADS_UA, values, marker="o", label=f"model, VIN {vdd} V")
         axes.plot([92], [TRANSISTOR_TT[vdd]], marker="s", linestyle="none", color=axes.lines[-1].get_color(),
-                  label=f"transistors, 6.5 kohm, {vdd} V (run T2)")
+                  label=f"transistors, 6.5 kohm, {vdd} V (run E5)")
     axes.axhline(60, color="grey", linestyle="--", linewidth=1)
     finish(figure, axes, "load current (uA)", "efficiency (%)", "Efficiency at tt, VIN and VLOGIC power",
            output / "efficiency.png")

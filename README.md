@@ -17,7 +17,7 @@ trim, so that SW2 opens at zero inductor current with the loop delay included.
      | beta mult. |       | SW1  SW2     |                                  |
      | bias_ok    |       | damping LX-OUT                                 GND
      +--+--+--+---+       +---^-----^----+
-        |  |  |               |hs_on|ls_on   sw2_off
+        |  |  |               |hs_on|ls_on   sw2_off, trip
         |  |  |           +---+-----+------------+        +-----------------+
         |  |  +---------->|      sequencer       |<-------| comparator      |<-- OUT, VREF
         |  |              | on-time, phase B,    | cmp_low| start-up offset |
@@ -31,11 +31,14 @@ trim, so that SW2 opens at zero inductor current with the loop delay included.
         +--------------------------------------------------->  +-------------------+
 ```
 
-Each pulse has three phases. SW1 connects LX to VIN for an on-time set by an RC ramp (phase A),
-SW2 connects LX to ground until the detector sees the current reach its trimmed threshold
-(phase B), and a damping switch then ties LX to OUT (phase C). The sequencer waits about 250 ns
-and fires another pulse while the comparator reports OUT below VREF, so pulses come in bursts.
-During calibration the logic forces one pulse a clock instead, and the latch votes on each.
+Each pulse has three phases. SW1 connects LX to VIN (phase A) until an RC ramp from LX, divided
+by two MIM capacitors, crosses VREF at a comparator on VIN, whose latch (`trip`) turns SW1 off
+and closes SW2 in the power stage directly. The peak current then follows neither VLOGIC nor the
+device corner. SW2 connects LX to ground until the detector sees the current reach its trimmed
+threshold (phase B), and a damping switch then ties LX to OUT (phase C). The sequencer waits
+about 250 ns and fires another pulse while the comparator reports OUT below VREF, so pulses come
+in bursts. During calibration the logic forces one pulse a clock instead, and the latch votes on
+each.
 
 The logic's `run` output releases the sequencer once the bias and the comparator have settled.
 EN low resets the logic, the sequencer and the bias at once, and the power stage holds both
@@ -74,43 +77,44 @@ their extracted layouts (capacitance only) and every other block as its schemati
 estimated wire loads. The logic is its RTL co-simulated in ngspice. Every row at every corner
 is in `doc/datasheet_rows.rst`, and the rows not met are in `signoff/pending`.
 
-Results of run E3, the `.ci/run` of commit e60700e on a clean clone with an empty HOME. It ended
-SIGNOFF PASS for `polarity_latch` and `zcd` and SIGNOFF OPEN for `taubuck`, whose one open row
-is `ontime_peak`, with its three planted faults caught. The noise of the output is estimated
-from the comparator's `.noise` at about -90 dBV in band (`doc/datasheet.rst`).
+Results of run E5, the `.ci/run` of commit 7f0bdd5 on a clean clone with an empty HOME. It
+ended SIGNOFF PASS for `polarity_latch` and `zcd` and SIGNOFF PASS for `taubuck`, with its
+three planted faults caught. The noise of the output is estimated from the comparator's
+`.noise` at about -90 dBV in band (`doc/datasheet.rst`).
 
 | Row | Limit | Result over the corners | From |
 |---|---|---|---|
-| Output valley into 6.5 kohm, tt, 3.0 V (`regulates_tt`) | VREF +-20 mV | -2.2 mV | transistors |
+| Output valley into 6.5 kohm, tt, 3.0 V (`regulates_tt`) | VREF +-20 mV | -2.3 mV | transistors |
 | The same at both VIN ends (`regulates`) | VREF +-20 mV | -3.2 to -1.6 mV | transistors |
-| Valley after steps to 150 uA and to 40 uA (`valley`) | VREF +-20 mV | -4.4 to -2.3 mV worst a run; 150 uA -4.4 to -2.2 mV, 40 uA -1.8 to -0.7 mV | transistors |
-| Valley at 150 uA, 8 mismatch samples (`valley_mismatch`) | VREF +-20 mV | -10.7 to +1.3 mV | transistors |
-| Ripple at 92 uA (`ripple`) | at most 45 mV | 5.1 to 10.3 mV | transistors |
-| Current at SW2 turn-off after calibration (`zcd_current`) | -90 to +150 uA | -1.7 to +94.3 uA | transistors |
-| The same at 150 uA, 8 mismatch samples (`zcd_current_mismatch`) | -90 to +150 uA | +4.8 to +104.8 uA | transistors |
-| Efficiency into 6.5 kohm, VIN and VLOGIC power (`efficiency`) | at least 60% | 62.2% (ff_hot, 3.3 V) to 86.8% | transistors |
-| Efficiency at tt (`efficiency_stretch`, stretch) | at least 70% | 72.7% | transistors |
-| Enable to `cal_done`, 0.5 V precharge, 150 uA (`calibration_time`) | at most 50 us | 27.8 to 42.8 us | transistors |
-| Final calibration code (`trim_code`) | 1 to 30 | 18, 14 and 19 | transistors |
-| Idle VIN current, no load, tt, 3.0 V (`idle_current`) | at most 2.5 uA | 0.612 uA | transistors |
+| Valley after steps to 150 uA and to 40 uA (`valley`) | VREF +-20 mV | -4.5 to -2.3 mV worst a run; 150 uA -4.5 to -2.1 mV, 40 uA -1.8 to -0.7 mV | transistors |
+| Valley at 150 uA, 8 mismatch samples (`valley_mismatch`) | VREF +-20 mV | -4.8 to +6.3 mV | transistors |
+| Ripple at 92 uA (`ripple`) | at most 45 mV | 5.7 to 11.2 mV | transistors |
+| Current at SW2 turn-off after calibration (`zcd_current`) | -90 to +150 uA | -6.3 to +99.6 uA | transistors |
+| The same at 150 uA, 8 mismatch samples (`zcd_current_mismatch`) | -90 to +150 uA | +29.3 to +118.6 uA | transistors |
+| Efficiency into 6.5 kohm, VIN and VLOGIC power (`efficiency`) | at least 60% | 61.4% (ff_hot, 3.3 V) to 87.0% | transistors |
+| The same at ff, 3.3 V and VLOGIC 1.08 V, 0 and 70 C (`efficiency_low_vlogic`, project row) | at least 60% | 60.9% (0 C) and 61.5% (70 C) | transistors |
+| Efficiency at tt (`efficiency_stretch`, stretch) | at least 70% | 73.3% | transistors |
+| Enable to `cal_done`, 0.5 V precharge, 150 uA (`calibration_time`) | at most 50 us | 27.8 to 41.8 us | transistors |
+| Final calibration code (`trim_code`) | 1 to 30 | 17 and 18 at tt, 14 at ss_cold, 19 at ff_hot | transistors |
+| Idle VIN current, no load, tt, 3.0 V (`idle_current`) | at most 2.5 uA | 0.623 uA | transistors |
 | Bias reference after a 1 us and a 1 ms VIN ramp (`bias_startup`) | at least 25 nA | 34.6 to 97.0 nA | schematic |
-| Enable to regulation from 0 V at 92 uA (`startup_model`) | at most 1 ms | 93 to 106 us | model |
-| Output content 200 Hz to 5 kHz at 40 and 150 uA (`inband`, `inband_stretch`) | at most -50 dBV (stretch -60) | -151.2 to -99.4 dBV, noiseless | model |
-| Model efficiency against the transistors (`model_agreement`) | within 4 points | 0.16 to 1.03 points | model and transistors |
-| Current at SW2 turn-off after a start from 0 V (`zcd_current_model`) | -90 to +150 uA | -12.3 to +48.0 uA | model |
+| Enable to regulation from 0 V at 92 uA (`startup_model`) | at most 1 ms | 86 to 95 us | model |
+| Output content 200 Hz to 5 kHz at 40 and 150 uA (`inband`, `inband_stretch`) | at most -50 dBV (stretch -60) | -203 to -105.5 dBV, noiseless | model |
+| Model efficiency against the transistors (`model_agreement`) | within 4 points | 0.03 to 1.20 points | model and transistors |
+| Current at SW2 turn-off after a start from 0 V (`zcd_current_model`) | -90 to +150 uA | -12.1 to +37.2 uA | model |
 | Logic bench around the model, 36 cases (`logic_bench`) and reset test, 15 cases (`logic_reset`) | no failure, no unknown output | 0 and 0 | RTL in Icarus |
 | `cal_ctrl` through the OpenROAD flow (`flow_routing`, `flow_setup`, `flow_hold`) | 0 violations, slack at least 0 | 0; 199.6 ns; 0.179 ns | routed netlist |
-| Inductor peak of a three-pulse burst (`ontime_peak`) | 1.6 to 2.4 mA | 1.586 to 2.429 mA, **not met** at ss_cold, 3.3 V and ff_hot, 2.0 V | transistors |
-| Phase B of each pulse (`phase_b`) and pulses with no detector trip (`detector_trips`) | at least 150 ns; none | 213 to 394 ns; 0 | transistors |
-| Internal nodes of the power stage and sequencer past their rails (`node_excursion`, `node_excursion_high`) | within 150 mV | -105 to +95 mV | transistors |
-| Latch flip point, both rails low and both high (`latch_flip_low_rails`, `latch_flip_high_rails`) | +-20 uA | +3.5 to +17.8 uA; -15.6 to -4.3 uA | transistors |
+| Inductor peak of a three-pulse burst (`ontime_peak`) | 1.6 to 2.4 mA | 1.764 to 2.381 mA | transistors |
+| Phase B of each pulse (`phase_b`) and pulses with no detector trip (`detector_trips`) | at least 150 ns; none | 226 to 386 ns; 0 | transistors |
+| Internal nodes of the power stage and sequencer past their rails (`node_excursion`, `node_excursion_high`) | within 150 mV | -111 to +96 mV | transistors |
+| Latch flip point, both rails low and both high (`latch_flip_low_rails`, `latch_flip_high_rails`) | +-20 uA | +3.7 to +17.7 uA; -14.8 to -4.0 uA | transistors |
 | SW1 and SW2 on together (`shoot_through`) | none | 0 ns | transistors |
-| EN dropped in phase A, phase B or calibration (`en_drop_off`, `en_drop_out`) | off within 20 ns; OUT below 0.65 V | 0 to 5.1 ns; at most 0.549 V | transistors |
+| EN dropped in phase A, phase B or calibration (`en_drop_off`, `en_drop_out`) | off within 20 ns; OUT below 0.65 V | 0 to 6.8 ns; at most 0.553 V | transistors |
 | Power-on reset with EN tied to VLOGIC (`por_release`, `por_switching`, `por_reset`) | 0.55 to 1.05 V; no switching; reset state | 0.71 to 1.02 V; 0 ns; 0 | transistors |
 | Detector threshold on codes 0 and 31 (`trim_low`, `trim_high` of `signoff/zcd.toml`) | at most -11 mV; at least +4.5 mV | -16.2 to -12.8 mV; +5.3 to +8.3 mV | extracted layout, real bias |
 | Latch decision time, 0.3 V swing (`decision` of `signoff/polarity_latch.toml`) | at most 10 ns | 3.3 to 8.2 ns | extracted layout |
 
-CI cost in run E3: 217 CPU minutes from the OS (aim 200) and 40 minutes of wall time on 8 cores, over 151 runs and 2.43 million time points, of which 1.95 million are whole-circuit. The longest run is the idle record (294,381 points). What holds the rest is in `signoff/pending` (`ci_cost`).
+CI cost in run E5: 350 CPU minutes from the OS (aim 200) and 60 minutes of wall time on 8 cores, over 153 runs and 2.69 million time points, of which 2.17 million are whole-circuit. The longest run is the idle record (318,714 points). What holds the rest is in `signoff/pending` (`ci_cost`).
 
 ## Use
 
