@@ -17,9 +17,9 @@ The block diagram, the phases of a pulse and the ports are in the README.
 Operating conditions
 --------------------
 
-=========================  ===================================================================
+=========================  ================================================================================
 Condition                  Range
-=========================  ===================================================================
+=========================  ================================================================================
 VIN                        2.0 to 3.3 V
 VLOGIC                     1.08 to 1.32 V
 Temperature                0 to 70 C
@@ -27,7 +27,8 @@ Load                       40 to 150 uA (92 uA nominal, 6.5 kohm)
 Inductor                   100 uH, 4 ohm series resistance
 Output capacitor           100 nF
 CLK                        1 MHz during calibration; it may stop once ``cal_done`` is high
-=========================  ===================================================================
+EN                         held low until VLOGIC is up, or tied to VLOGIC with VLOGIC rising within 20 us
+=========================  ================================================================================
 
 The corners of every row are tt (3.0 V, 1.2 V, 27 C), ss_cold (ss, 2.0 V, 1.08 V, 0 C, worst
 case resistors, capacitors and HBTs) and ff_hot (ff, 3.3 V, 1.32 V, 70 C, best case). Rows that

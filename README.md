@@ -43,7 +43,9 @@ each.
 The logic's `run` output releases the sequencer once the bias and the comparator have settled.
 EN low resets the logic, the sequencer and the bias at once, and the power stage holds both
 switches off while EN is low. A power-on reset on VLOGIC is combined with EN, so the macro also
-starts from reset with EN tied to VLOGIC.
+starts from reset with EN tied to VLOGIC if VLOGIC rises within 20 us. With a 1 ms rise the reset
+fails (none at 70 C, repeated releases at 0 and 27 C), so with a slower rail EN must be held low
+until VLOGIC is up.
 
 The latch samples LX at a set time after SW2 opens: sooner, the kick of SW2's falling gate
 holds LX below ground, and later the LX ring lifts it toward twice OUT. The strobe follows
@@ -63,7 +65,7 @@ codes overlap rather than leave gaps.
 | `out` | input | 0.6 V | output sense, at the capacitor |
 | `vref` | input | 0.6 V | reference from the SoC |
 | `clk` | input | VLOGIC | 1 MHz, needed from before EN rises until `cal_done` is high |
-| `en` | input | VLOGIC | enable; low resets the logic, the sequencer and the bias |
+| `en` | input | VLOGIC | enable; low resets the logic, the sequencer and the bias; tie to VLOGIC only if VLOGIC rises within 20 us |
 | `cal_done` | output | VLOGIC | calibration finished |
 | `trim[4:0]` | output | VLOGIC | calibrated detector code, for test |
 
@@ -110,7 +112,7 @@ three planted faults caught. The noise of the output is estimated from the compa
 | Latch flip point, both rails low and both high (`latch_flip_low_rails`, `latch_flip_high_rails`) | +-20 uA | +3.7 to +17.7 uA; -14.8 to -4.0 uA | transistors |
 | SW1 and SW2 on together (`shoot_through`) | none | 0 ns | transistors |
 | EN dropped in phase A, phase B or calibration (`en_drop_off`, `en_drop_out`) | off within 20 ns; OUT below 0.65 V | 0 to 6.8 ns; at most 0.553 V | transistors |
-| Power-on reset with EN tied to VLOGIC (`por_release`, `por_switching`, `por_reset`) | 0.55 to 1.05 V; no switching; reset state | 0.71 to 1.02 V; 0 ns; 0 | transistors |
+| Power-on reset with EN tied to VLOGIC, VLOGIC ramped over 20 us (`por_release`, `por_switching`, `por_reset`) | 0.55 to 1.05 V; no switching; reset state | 0.71 to 1.02 V; 0 ns; 0 | transistors |
 | Detector threshold on codes 0 and 31 (`trim_low`, `trim_high` of `signoff/zcd.toml`) | at most -11 mV; at least +4.5 mV | -16.2 to -12.8 mV; +5.3 to +8.3 mV | extracted layout, real bias |
 | Latch decision time, 0.3 V swing (`decision` of `signoff/polarity_latch.toml`) | at most 10 ns | 3.3 to 8.2 ns | extracted layout |
 
