@@ -38,11 +38,11 @@ Efficiency under 60% on fast devices with VLOGIC at 1.08 V
      is held high until the latch is set and ``c1`` is cleared while idle.
 
 Timestep too small in the startup deck at the on-time comparator's trip
-   In run E4, the ``.ci/run`` of 29cc90c on a clean clone, with the on-time comparator in place,
-   the startup deck at reltol 5e-4 stopped with timestep too small at tt and 3.3 V (14.5 us) and
-   at ff_hot and 3.3 V (23.4 us), both in calibration at the comparator's trip, where ``c2``
-   falls from VIN by 0.4 to 0.5 V in one 2 ns step while ``c1`` rises and ``trip`` is kicked 22
-   mV below ground. The regulation deck, at 1e-4, completed at every corner. At 1e-4 the startup
+   In the ``.ci/run`` of 29cc90c on a clean clone, with the on-time comparator in place, the
+   startup deck at reltol 5e-4 stopped with timestep too small at tt and 3.3 V (14.5 us) and at
+   ff_hot and 3.3 V (23.4 us), both in calibration at the comparator's trip, where ``c2`` falls
+   from VIN by 0.4 to 0.5 V in one 2 ns step while ``c1`` rises and ``trip`` is kicked 22 mV
+   below ground. The regulation deck, at 1e-4, completed at every corner. At 1e-4 the startup
    deck stopped at ff_hot and 2.0 V (32.3 us); at 2e-4 it completes at all six runs with the same
    codes and calibration times as the runs that completed at 5e-4, for about a quarter more
    points. A fourfold MIM on ``c2`` completed at tt but stopped at ff_hot and 3.3 V at 31.2 us,
