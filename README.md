@@ -79,10 +79,10 @@ their extracted layouts (capacitance only) and every other block as its schemati
 estimated wire loads. The logic is its RTL co-simulated in ngspice. Every row at every corner
 is in `doc/datasheet_rows.rst`, and the rows not met are in `signoff/pending`.
 
-Results of run E5, the `.ci/run` of commit 7f0bdd5 on a clean clone with an empty HOME. It
-ended SIGNOFF PASS for `polarity_latch` and `zcd` and SIGNOFF PASS for `taubuck`, with its
-three planted faults caught. The noise of the output is estimated from the comparator's
-`.noise` at about -90 dBV in band (`doc/datasheet.rst`).
+Results of run E5, the `.ci/run` of commit 7f0bdd5 on a clean clone with an empty HOME. It ended
+SIGNOFF PASS for `polarity_latch`, `taubuck` and `zcd`, with the three planted faults of
+`taubuck` caught. The noise of the output is estimated from the comparator's `.noise` at about
+-90 dBV in band (`doc/datasheet.rst`).
 
 | Row | Limit | Result over the corners | From |
 |---|---|---|---|
