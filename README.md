@@ -116,7 +116,7 @@ SIGNOFF PASS for `polarity_latch`, `taubuck` and `zcd`, with the three planted f
 | Detector threshold on codes 0 and 31 (`trim_low`, `trim_high` of `signoff/zcd.toml`) | at most -11 mV; at least +4.5 mV | -16.2 to -12.8 mV; +5.3 to +8.3 mV | extracted layout, real bias |
 | Latch decision time, 0.3 V swing (`decision` of `signoff/polarity_latch.toml`) | at most 10 ns | 3.3 to 8.2 ns | extracted layout |
 
-CI cost in run E5: 350 CPU minutes from the OS (aim 200) and 60 minutes of wall time on 8 cores, over 153 runs and 2.69 million time points, of which 2.17 million are whole-circuit. The longest run is the idle record (318,714 points). What holds the rest is in `signoff/pending` (`ci_cost`).
+CI cost in that run: 350 CPU minutes from the OS (aim 200) and 60 minutes of wall time on 8 cores, over 153 runs and 2.69 million time points, of which 2.17 million are whole-circuit. The longest run is the idle record (318,714 points). What holds the rest is in `signoff/pending` (`ci_cost`).
 
 ## Use
 
